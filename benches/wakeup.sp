@@ -1,0 +1,106 @@
+bugle-strip wake-up: PE step to settled baseline and gain
+.include spice/bugle_strip.spice
+.include benches/fixture.spice
+
+.param pe0=0 fs0=1 teon=0 tte=14u ical=0 tson=0 qhit=0 thit=14u
+
+* SUPPLY AND TESTER
+vdd vdd 0 {vdd}
+vpe pex 0 pwl(0 {pe0*vdd} 1u {pe0*vdd} 1.005u {vdd})
+rpe pex pe 1k
+vfs fsx 0 pwl(0 {fs0*vdd} 4u {fs0*vdd} 4.005u 0)
+rfs fsx fs 1k
+vte tex 0 pwl(0 0 {tte} 0 {tte+5n} {teon*vdd} {tte+200n} {teon*vdd} {tte+205n} 0)
+rte tex te 1k
+vts tsx 0 {tson*vdd}
+rts tsx ts 1k
+iical vdd ical {ical}
+
+* DETECTOR AND CHARGE
+xdetector in 0 detector
+vq qstep 0 pwl(0 0 {thit} 0 {thit+5n} {-qhit/0.1p})
+cq qstep in 0.1p
+
+xdut in shout buf ical pe fs te ts vdd 0 bugle_strip
+cbuf buf 0 20p
+
+.control
+set num_threads=1
+save v(shout) v(buf) v(xdut.vref_sh) v(xdut.vref_csa)
+set corner_temp = $temp
+
+* TS PICK
+* The tester's reading at 27 C: TE rise to the BUF peak of a 10-MIP test injection.
+alterparam teon=1
+alterparam ical=19.225u
+reset
+option temp=27
+tran 10n 20u 0 20n
+meas tran buf_low_at min_at v(buf) from=14u to=20u
+let ts_reading = (buf_low_at - 14u) * 1e6
+let ts_pick = ts_reading lt 1.85
+echo "ts_reading_us = $&ts_reading"
+echo "ts_setting = $&ts_pick"
+alterparam teon=0
+alterparam ical=0
+if ts_pick
+  alterparam tson=1
+end
+
+* FINAL STATE
+alterparam pe0=1
+alterparam fs0=0
+reset
+option temp=$corner_temp
+op
+let shout_final = v(shout)
+let vref_sh_final = v(xdut.vref_sh)
+let vref_csa_final = v(xdut.vref_csa)
+echo "shout_final = $&shout_final"
+echo "vref_sh_final = $&vref_sh_final"
+echo "vref_csa_final = $&vref_csa_final"
+
+* STEADY-STATE HIT
+alterparam qhit=38.45f
+alterparam thit=3u
+reset
+option temp=$corner_temp
+tran 10n 10u 0 20n
+wrdata wakeup_steady.dat v(shout)
+echo "steady_hit_time = 3e-6"
+echo "steady_hit_charge = 38.45e-15"
+
+* QUIET WAKE-UP
+alterparam pe0=0
+alterparam fs0=1
+alterparam qhit=0
+reset
+option temp=$corner_temp
+tran 10n 19u 0 20n
+linearize v(shout) v(xdut.vref_sh) v(xdut.vref_csa)
+wrdata wakeup_quiet.dat v(shout) v(xdut.vref_sh) v(xdut.vref_csa)
+echo "pe_time = 1e-6"
+echo "fs_fall = 4.0025e-6"
+
+* HITS AFTER WAKE-UP
+* One run a hit time, 1 us apart from 3 us after PE rises.
+alterparam qhit=38.45f
+setplot const
+let hit = 0
+foreach start 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6 10e-6 11e-6 12e-6 13e-6
+  setplot const
+  let hit = hit + 1
+  set index = "$&hit"
+  alterparam thit=$start
+  reset
+  option temp=$corner_temp
+  tran 10n 19u 0 20n
+  linearize v(shout)
+  wrdata wakeup_{$index}.dat v(shout)
+  echo "hit_time_$index = $start"
+  echo "hit_charge_$index = 38.45e-15"
+end
+setplot const
+echo "hit_count = $&hit"
+.endc
+.end

@@ -1,0 +1,196 @@
+"""Prints the figures of one bench run from the files its deck left in SIGNOFF_DIR."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bugle import measure
+from bugle.waves import MeasureError, read_scalars, read_wrdata, read_wrdata_complex
+
+PULSE_WINDOW = 6e-6
+
+
+def hits(log, count):
+    names = [f"hit_time_{k}" for k in range(1, count + 1)]
+    names += [f"hit_charge_{k}" for k in range(1, count + 1)]
+    values = read_scalars(log, names)
+    return [(values[f"hit_time_{k}"], values[f"hit_charge_{k}"]) for k in range(1, count + 1)]
+
+
+def pulse_lines(wave, schedule):
+    lines = []
+    for t_hit, charge in schedule:
+        height, peaking = measure.pulse(wave["x"], wave["shout"], t_hit, PULSE_WINDOW)
+        lines.append(("gain_mv_fc", measure.gain_mv_fc(height, charge)))
+        lines.append(("peaking_us", peaking * 1e6))
+    return lines
+
+
+def chain(folder, log):
+    return pulse_lines(read_wrdata(folder / "chain.dat", ["shout"]), hits(log, 1))
+
+
+def pulse(folder, log):
+    return pulse_lines(read_wrdata(folder / "pulse.dat", ["shout"]), hits(log, 3))
+
+
+def linearity(folder, log):
+    count = int(read_scalars(log, ["hit_count"])["hit_count"])
+    heights, charges = [], []
+    for index, (t_hit, charge) in enumerate(hits(log, count), start=1):
+        wave = read_wrdata(folder / f"linearity_{index}.dat", ["shout"])
+        height, _ = measure.pulse(wave["x"], wave["shout"], t_hit, PULSE_WINDOW)
+        heights.append(height)
+        charges.append(charge)
+    lines = [("inl_pct", measure.inl_percent(charges, heights))]
+    lines.append(("full_scale_mv", max(heights) * 1e3))
+    return lines
+
+
+def noise(folder, log):
+    (t_hit, charge), = hits(log, 1)
+    wave = read_wrdata(folder / "noise.dat", ["shout"])
+    height, _ = measure.pulse(wave["x"], wave["shout"], t_hit, PULSE_WINDOW)
+    rms = read_scalars(log, ["onoise_total"])["onoise_total"]
+    return [("enc_e", measure.enc_electrons(rms, height, charge)),
+            ("gain_mv_fc", measure.gain_mv_fc(height, charge))]
+
+
+def wakeup(folder, log):
+    count = int(read_scalars(log, ["hit_count"])["hit_count"])
+    fixed = read_scalars(log, ["pe_time", "fs_fall", "shout_final", "vref_sh_final",
+                               "vref_csa_final", "steady_hit_time", "steady_hit_charge"])
+    quiet = read_wrdata(folder / "wakeup_quiet.dat", ["shout", "vref_sh", "vref_csa"])
+    steady = read_wrdata(folder / "wakeup_steady.dat", ["shout"])
+    reference, _ = measure.pulse(steady["x"], steady["shout"], fixed["steady_hit_time"],
+                                 PULSE_WINDOW)
+    times, ratios = [], []
+    for index, (t_hit, _) in enumerate(hits(log, count), start=1):
+        wave = read_wrdata(folder / f"wakeup_{index}.dat", ["shout"])
+        if not np.allclose(wave["x"], quiet["x"]):
+            raise MeasureError(f"wakeup_{index}.dat is not on the time grid of the quiet run")
+        # the hit alone: the quiet run is subtracted, and its level before the hit restored
+        level = np.interp(t_hit - 1e-9, quiet["x"], quiet["shout"])
+        alone = wave["shout"] - quiet["shout"] + level
+        height, _ = measure.pulse(wave["x"], alone, t_hit, PULSE_WINDOW)
+        times.append(t_hit)
+        ratios.append(height / reference)
+    base = measure.baseline_settle(quiet["x"], quiet["shout"], fixed["shout_final"],
+                                   fixed["pe_time"], 1e-3)
+    gain = measure.gain_settle(times, ratios, fixed["pe_time"], 0.02)
+    release = quiet["x"] >= fixed["fs_fall"]
+    at_release = int(np.argmax(release))
+    lines = []
+    if gain is None:
+        # not settled within the run: the figure is the end of the run, and it says so
+        lines.append(("wake_settled", 0))
+        gain = quiet["x"][-1] - fixed["pe_time"]
+    lines.append(("wake_us", max(base, gain) * 1e6))
+    lines.append(("baseline_settle_us", base * 1e6))
+    lines.append(("gain_settle_us", gain * 1e6))
+    lines.append(("worst_late_gain_error_pct", float(np.max(np.abs(np.array(ratios[-3:]) - 1))) * 100))
+    lines.append(("vref_sh_error_mv",
+                  abs(quiet["vref_sh"][at_release] - fixed["vref_sh_final"]) * 1e3))
+    lines.append(("vref_csa_error_mv",
+                  abs(quiet["vref_csa"][at_release] - fixed["vref_csa_final"]) * 1e3))
+    return lines
+
+
+def startup(folder, log):
+    start = read_scalars(log, ["pe_time"])["pe_time"]
+    wave = read_wrdata(folder / "startup.dat", ["unit_p", "unit_n"])
+    settle = [measure.settle_time(wave["x"], np.abs(wave[name]), start, 0.01)
+              for name in ("unit_p", "unit_n")]
+    return [("settle_us", max(settle) * 1e6),
+            ("unit_p_ua", abs(wave["unit_p"][-1]) * 1e6),
+            ("unit_n_ua", abs(wave["unit_n"][-1]) * 1e6)]
+
+
+def inject(folder, log):
+    names = ["bench_10_time", "bench_1_time", "test_first_time", "test_last_time", "test_1_time"]
+    times = read_scalars(log, names)
+    wave = read_wrdata(folder / "inject.dat", ["buf"])
+
+    def height(name):
+        return measure.pulse(wave["x"], wave["buf"], times[name], PULSE_WINDOW)[0]
+
+    bench_10, bench_1 = height("bench_10_time"), height("bench_1_time")
+    lines = []
+    for name, bench in (("test_first_time", bench_10), ("test_last_time", bench_10),
+                        ("test_1_time", bench_1)):
+        lines.append(("error_pct", abs(height(name) / bench - 1) * 100))
+    lines.append(("signed_error_10_pct", (height("test_last_time") / bench_10 - 1) * 100))
+    lines.append(("signed_error_1_pct", (height("test_1_time") / bench_1 - 1) * 100))
+    return lines
+
+
+def power(folder, log):
+    window = read_scalars(log, ["from_time", "to_time", "supply"])
+    wave = read_wrdata(folder / "power.dat", ["supply_current"])
+    inside = (wave["x"] >= window["from_time"]) & (wave["x"] <= window["to_time"])
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("no samples in the power window")
+    current = np.trapezoid(np.abs(wave["supply_current"][inside]), wave["x"][inside])
+    current /= wave["x"][inside][-1] - wave["x"][inside][0]
+    return [("power_mw", current * window["supply"] * 1e3), ("supply_ua", current * 1e6)]
+
+
+def stability(folder, log):
+    lines = []
+    for name, label in (("csa_10p", "csa_pm_deg"), ("csa_1p", "csa_pm_small_deg"),
+                        ("csa_0p", "csa_pm_small_deg")):
+        data = read_wrdata_complex(folder / f"{name}.dat", ["csa_out"])
+        # the bench drives IN with 1 A of AC current, so csa_out is the transimpedance
+        ideal = measure.ideal_transimpedance(data["x"], data["csa_out"], 20e3)
+        crossing, margin = measure.phase_margin(data["x"], data["csa_out"], ideal, 20e3)
+        lines += [(label, margin), (label.replace("pm_", "unity_").replace("_deg", "_mhz"),
+                                    crossing / 1e6)]
+    data = read_wrdata_complex(folder / "shaper.dat", ["shout", "csa_out"])
+    closed = data["shout"] / data["csa_out"]
+    ideal = measure.ideal_shaper(data["x"], closed, 10e3, 30e3)
+    crossing, margin = measure.phase_margin(data["x"], closed, ideal, 30e3)
+    lines += [("shaper_pm_deg", margin), ("shaper_unity_mhz", crossing / 1e6)]
+    return lines
+
+
+# benches whose deck picks TS from the tester's reading
+PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "inject", "stability"}
+
+
+def check_pick(log):
+    """The reading must come from a real pulse, not from the end of its window."""
+    reading = read_scalars(log, ["ts_reading_us"])["ts_reading_us"]
+    if not 0.5 < reading < 5.5:
+        raise MeasureError(f"the TS reading of {reading:g} us is not a pulse peak")
+
+
+BENCHES = {name: globals()[name] for name in
+           ("chain", "pulse", "linearity", "noise", "wakeup", "startup", "inject", "power",
+            "stability")}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m bugle.figures {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("figures: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    try:
+        if argv[0] in PICKED:
+            check_pick(folder / "run.log")
+        lines = BENCHES[argv[0]](folder, folder / "run.log")
+    except MeasureError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+.subckt bs_csa in csa_out vref_csa pbias nbias pe fs vdd vss
+
+* CONTROL INVERTERS
+xpe_inv_n pe_b pe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic size
+xpe_inv_p pe_b pe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ logic size
+xfs_inv_n fs_b fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic size
+xfs_inv_p fs_b fs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ logic size
+
+* INPUT PAIR
+* The pair sits in its own n-well tied to the tail, so it has no body effect.
+xpair_in fold_in in tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=600 ad=174 as=174 pd=1548 ps=1548  $ gm/ID 17 at L 0.5, pfet tt, top of the pfet plateau
+xpair_ref fold_ref reference tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=600 ad=174 as=174 pd=1548 ps=1548  $ gm/ID 17 at L 0.5, pfet tt
+xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=296 l=2 nf=296 ad=85.84 as=85.84 pd=763.68 ps=763.68  $ 37 pbias units
+
+* FOLDING SINKS
+* Poly degeneration sets the sink noise near 4kT/R. The reference is a 1/21 copy of
+* a sink, so each sink carries 21 unit currents whatever the poly corner.
+xsink_in fold_in sink_gate sink_in_foot vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=126 ad=36.54 as=36.54 pd=325.08 ps=325.08  $ gm/ID 15 at L 2, nfet tt
+xsink_in_res sink_in_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=8.95  $ 2.4 kOhm, 0.25 V drop
+xsink_ref fold_ref sink_gate sink_ref_foot vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=126 ad=36.54 as=36.54 pd=325.08 ps=325.08  $ gm/ID 15 at L 2, nfet tt
+xsink_ref_res sink_ref_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=8.95  $ 2.4 kOhm, 0.25 V drop
+xsink_source sink_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xsink_diode sink_gate sink_gate sink_diode_foot vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ 1/21 of a sink
+xsink_diode_res sink_diode_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=215.5  $ 21 times the sink resistor
+
+* CASCODES AND LOAD
+xcascode_in csa_out cascode_n fold_in vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 20 at L 0.5, nfet tt
+xcascode_ref mirror cascode_n fold_ref vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 20 at L 0.5, nfet tt
+xpcascode_out csa_out cascode_p head_out vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 16 at L 0.5, pfet tt
+xpcascode_ref mirror cascode_p head_ref vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 16 at L 0.5, pfet tt
+xload_out head_out mirror load_out_top vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2  $ gm/ID 15 at L 0.25, pfet tt, short for a lower VSG at ss
+xload_out_res vdd load_out_top vss sky130_fd_pr__res_high_po w=0.69 l=18.6  $ 9.7 kOhm, 0.15 V drop
+xload_ref head_ref mirror load_ref_top vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2  $ gm/ID 15 at L 0.25, pfet tt, short for a lower VSG at ss
+xload_ref_res vdd load_ref_top vss sky130_fd_pr__res_high_po w=0.69 l=18.6  $ 9.7 kOhm, 0.15 V drop
+* The dummy draws the shift current from the reference side, so the load mirror stays
+* 1:1 and common-mode noise (tail, sink gate) still cancels at csa_out.
+xmirror_dummy mirror sink_gate mirror_dummy_foot vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ same as the shift sink
+xmirror_dummy_res mirror_dummy_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=75  $ same as the shift sink
+
+* CASCODE BIAS
+* Each cascode gate is a diode at the cascode's current density standing on a poly
+* resistor, so the folding nodes sit 5 uA times R_n above vss.
+xbias_nsource cascode_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xbias_ndiode cascode_n cascode_n cascode_n_foot vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ half the NMOS cascode
+xbias_nres cascode_n_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=80  $ 80 kOhm, folding nodes at 0.4 V
+xbias_psink cascode_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ one nbias unit
+xbias_pdiode cascode_p cascode_p cascode_p_head vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ half the PMOS cascode
+xbias_pres vdd cascode_p_head vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kOhm, 0.36 V across each load
+
+* FEEDBACK
+* Rf returns to csa_out through a 0.3 V poly level shift. IN stays at vref_csa, and
+* csa_out idles 0.3 V higher, which leaves the sinks room for their degeneration.
+* The shift current comes out of csa_out, so its sink is degenerated to keep its
+* noise low.
+xcf in csa_out sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ Cf 0.8 pF
+xrf shift feedback_gate in vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak inversion, same as the replica
+xshift_res csa_out shift vss sky130_fd_pr__res_high_po w=0.35 l=94  $ 100 kOhm, 0.3 V at 3 uA
+xshift_sink shift sink_gate shift_foot vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ same as the sink reference
+xshift_sink_res shift_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kOhm, 0.24 V drop
+xreset shift fs in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast-settle switch
+xreset_dummy in fs_b in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half the switch
+
+* RF REPLICA
+* Stacks of single fingers keep the 1/10000 ratio free of threshold shifts with L,
+* so I_F tracks the unit current and less than 1 nA reaches vref_csa.
+xtap_1 replica_tap cascode_n tap_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the cascode bias diode
+xtap_2 tap_1 cascode_n tap_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the cascode bias diode
+xtap_3 tap_2 cascode_n tap_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the cascode bias diode
+xtap_4 tap_3 cascode_n tap_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the cascode bias diode
+xtap_5 tap_4 cascode_n tap_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the cascode bias diode
+xtap_6 tap_5 cascode_n cascode_n_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the cascode bias diode
+* While FS is high four nbias units in series add about 0.9 uA to the tap, so the tap
+* node and the Rf gate settle within the interval. The boost returns to vss rather than
+* to the cascode bias foot, because a shift of the folding nodes moves the OTA offset.
+* The precharge copy then sits some 40 mV high, and the replica pulls the gate back
+* within a few microseconds after FS falls.
+xtap_boost_switch replica_tap fs tap_boost_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
+xtap_boost_1 tap_boost_top nbias tap_boost_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ one nbias unit, four in series
+xtap_boost_2 tap_boost_1 nbias tap_boost_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ one nbias unit, four in series
+xtap_boost_3 tap_boost_2 nbias tap_boost_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ one nbias unit, four in series
+xtap_boost_4 tap_boost_3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ one nbias unit, four in series
+xtap_diode replica_tap replica_tap vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ 100 nA, weak inversion
+xreplica_source_1 replica_1 replica_tap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica_source_2 replica_2 replica_tap replica_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica_source_3 replica_3 replica_tap replica_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica_source_4 replica_4 replica_tap replica_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica_source_5 replica_5 replica_tap replica_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica_source_6 replica_6 replica_tap replica_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica_source_7 replica_7 replica_tap replica_6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica_source_8 replica_8 replica_tap replica_7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica_source_9 replica_9 replica_tap replica_8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica_source_10 feedback_gate replica_tap replica_9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of the tap diode
+xreplica feedback_gate feedback_gate vref_csa vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same as Rf
+
+* RF GATE PRECHARGE
+* At 0.5 nA the replica needs tens of microseconds to lift the gate from vss, so a
+* short-channel copy with its source on the shift node drives it while FS is high.
+xprecharge_source precharge_gate replica_tap vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ half the tap diode
+xprecharge precharge_gate precharge_gate shift vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=100 ad=29 as=29 pd=258 ps=258  $ gate about 40 mV above Rf at the boosted current
+* A second copy of the precharge current is mirrored down and drawn from the shift
+* node, so the shift is the same with FS high and low and csa_out does not step at
+* release.
+xreturn_source return_gate replica_tap vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the precharge source
+xreturn_diode return_gate return_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ weak inversion
+xreturn_sink shift return_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ same as its diode
+xprecharge_switch feedback_gate fs precharge_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, to keep its charge off the gate
+
+* REFERENCE FILTER
+* The noise of vref_csa reaches the output as the pair's own would, and the bias
+* filter leaves 13 nV/rtHz at 100 kHz. A 1 GOhm weak-inversion stack and 10 pF bring it
+* below 1 nV/rtHz. The pair gate draws no current, so the stack drops nothing, and FS
+* charges the capacitor through a bypass.
+xreference_1 vref_csa feedback_gate reference_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 270 MOhm near vref_csa, a fifth of the Rf current
+xreference_2 reference_1 feedback_gate reference_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as reference_1
+xreference_3 reference_2 feedback_gate reference_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as reference_1
+xreference_4 reference_3 feedback_gate reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as reference_1
+xreference_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF
+xreference_bypass vref_csa fs reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 13 pF in tens of ns
+xreference_dummy reference fs_b reference vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the bypass
+
+* POWER DOWN
+xoff_out csa_out pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds IN at vss through the reset switch
+xoff_reference reference pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_shift shift pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_tail tail pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tie
+xoff_fold_in fold_in pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_fold_ref fold_ref pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_sink_gate sink_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_cascode_n cascode_n pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_gate feedback_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, to keep leakage off the gate
+xoff_precharge precharge_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_return return_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_mirror mirror pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
+xoff_head_out head_out pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
+xoff_head_ref head_ref pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
+xoff_cascode_p cascode_p pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
+xoff_tap replica_tap pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, on a 100 nA node
+
+* COMPENSATION
+xcomp_res csa_out comp_top vss sky130_fd_pr__res_high_po w=1.41 l=6  $ 1.6 kOhm, zero near the folding poles
+xcc comp_top vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, loop margin at Cd = 0
+
+* WIRE LOADS
+cwire_in in vss 22f
+cwire_reference reference vss 6f
+cwire_csa_out csa_out vss 30f
+cwire_shift shift vss 4f
+cwire_tail tail vss 10f
+cwire_fold_in fold_in vss 6f
+cwire_fold_ref fold_ref vss 6f
+cwire_mirror mirror vss 4f
+cwire_head_out head_out vss 2f
+cwire_head_ref head_ref vss 2f
+cwire_sink_gate sink_gate vss 6f
+cwire_cascode_n cascode_n vss 4f
+cwire_cascode_p cascode_p vss 4f
+cwire_feedback_gate feedback_gate vss 3f
+cwire_precharge_gate precharge_gate vss 2f
+cwire_replica_tap replica_tap vss 3f
+cwire_return_gate return_gate vss 2f
+.ends bs_csa

@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from bugle import figures
+from bugle.waves import MeasureError
+
+GAIN = 1.18e12  # V/C at the shaper output
+
+
+def cr_rc(t, hits, tau=1.75e-6, base=1.25):
+    v = np.full_like(t, base)
+    for t_hit, charge in hits:
+        x = np.clip((t - t_hit) / tau, 0, None)
+        v -= GAIN * charge * x * np.exp(1 - x)
+    return v
+
+
+def write_wave(path, t, *columns):
+    data = np.column_stack([value for column in columns for value in (t, column)])
+    np.savetxt(path, data)
+
+
+def write_log(path, **values):
+    lines = ["ts_reading_us = 1.9"] + [f"{name} = {value!r}" for name, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_chain_reads_gain_and_peaking(tmp_path):
+    t = np.arange(0, 22e-6, 10e-9)
+    write_wave(tmp_path / "chain.dat", t, cr_rc(t, [(14e-6, 38.45e-15)]))
+    write_log(tmp_path / "run.log", hit_time_1=14e-6, hit_charge_1=38.45e-15)
+    lines = dict(figures.chain(tmp_path, tmp_path / "run.log"))
+    assert lines["gain_mv_fc"] == pytest.approx(1.18, rel=2e-3)
+    assert lines["peaking_us"] == pytest.approx(1.75, rel=5e-3)
+
+
+def test_pulse_reads_each_hit(tmp_path):
+    t = np.arange(0, 54e-6, 10e-9)
+    schedule = [(14e-6, 3.845e-15), (30e-6, 38.45e-15), (46e-6, 384.5e-15)]
+    write_wave(tmp_path / "pulse.dat", t, cr_rc(t, schedule))
+    log = {f"hit_time_{k}": h[0] for k, h in enumerate(schedule, 1)}
+    log.update({f"hit_charge_{k}": h[1] for k, h in enumerate(schedule, 1)})
+    write_log(tmp_path / "run.log", **log)
+    gains = [value for name, value in figures.pulse(tmp_path, tmp_path / "run.log")
+             if name == "gain_mv_fc"]
+    assert gains == pytest.approx([1.18] * 3, rel=3e-3)
+
+
+def test_linearity_of_a_compressed_top(tmp_path):
+    charges = [3.845e-15 * m for m in (1, 2, 5, 10, 20, 40, 70, 100)]
+    t = np.arange(0, 20e-6, 10e-9)
+    log = {"hit_count": 8}
+    heights = []
+    for index, charge in enumerate(charges, 1):
+        # the top hit loses 2% of its height
+        scale = 0.98 if index == 8 else 1.0
+        write_wave(tmp_path / f"linearity_{index}.dat", t, cr_rc(t, [(14e-6, charge * scale)]))
+        log[f"hit_time_{index}"] = 14e-6
+        log[f"hit_charge_{index}"] = charge
+        heights.append(GAIN * charge * scale)
+    write_log(tmp_path / "run.log", **log)
+    lines = dict(figures.linearity(tmp_path, tmp_path / "run.log"))
+    slope, offset = np.polyfit(charges, heights, 1)
+    expected = np.max(np.abs(np.array(heights) - slope * np.array(charges) - offset)) / max(heights) * 100
+    assert lines["inl_pct"] == pytest.approx(expected, rel=0.02)
+    assert 0.5 < lines["inl_pct"] < 2
+
+
+def test_noise_divides_by_the_gain_per_electron(tmp_path):
+    t = np.arange(0, 10e-6, 10e-9)
+    write_wave(tmp_path / "noise.dat", t, cr_rc(t, [(2e-6, 3.845e-15)]))
+    write_log(tmp_path / "run.log", hit_time_1=2e-6, hit_charge_1=3.845e-15, onoise_total=1e-4)
+    lines = dict(figures.noise(tmp_path, tmp_path / "run.log"))
+    per_electron = GAIN * 3.845e-15 / 24000
+    assert lines["enc_e"] == pytest.approx(1e-4 / per_electron, rel=3e-3)
+
+
+def test_startup_takes_the_slower_unit(tmp_path):
+    t = np.linspace(0, 25e-6, 2501)
+    on = np.clip(t - 1e-6, 0, None)
+    write_wave(tmp_path / "startup.dat", t, -5e-6 * (1 - np.exp(-on / 0.2e-6)),
+               -5e-6 * (1 - np.exp(-on / 0.4e-6)))
+    write_log(tmp_path / "run.log", pe_time=1e-6)
+    lines = dict(figures.startup(tmp_path, tmp_path / "run.log"))
+    assert lines["settle_us"] == pytest.approx(0.4 * np.log(100), rel=0.01)
+
+
+def test_power_averages_the_window(tmp_path):
+    t = np.linspace(0, 20e-6, 2001)
+    write_wave(tmp_path / "power.dat", t, np.where(t > 1e-6, -370e-6, -1e-9))
+    write_log(tmp_path / "run.log", from_time=15e-6, to_time=20e-6, supply=1.8)
+    lines = dict(figures.power(tmp_path, tmp_path / "run.log"))
+    assert lines["power_mw"] == pytest.approx(0.666, rel=1e-3)
+
+
+def test_inject_compares_with_the_bench_hits(tmp_path):
+    t = np.arange(0, 566e-6, 20e-9)
+    times = {"bench_1_time": 14e-6, "bench_10_time": 30e-6, "test_first_time": 58e-6,
+             "test_last_time": 538e-6, "test_1_time": 558e-6}
+    schedule = [(14e-6, 3.845e-15), (30e-6, 38.45e-15), (58e-6, 38.45e-15 * 1.05),
+                (538e-6, 38.45e-15 * 0.97), (558e-6, 3.845e-15 * 1.08)]
+    write_wave(tmp_path / "inject.dat", t, cr_rc(t, schedule, base=0.5))
+    write_log(tmp_path / "run.log", **times)
+    errors = [value for name, value in figures.inject(tmp_path, tmp_path / "run.log")
+              if name == "error_pct"]
+    # the 1-MIP test sits 20 us behind a 10-MIP pulse, whose tail costs it 0.2%
+    assert errors[:2] == pytest.approx([5, 3], abs=0.05)
+    assert errors[2] == pytest.approx(8, abs=0.3)
+
+
+def test_wakeup_from_a_late_baseline(tmp_path):
+    t = np.arange(0, 19e-6, 10e-9)
+    # the baseline reaches 1 mV of its final value at 7 us after PE
+    quiet = 1.25 + 4e-3 * np.exp(-np.clip(t - 3e-6, 0, None) / (5e-6 / np.log(4)))
+    write_wave(tmp_path / "wakeup_quiet.dat", t, quiet, np.full_like(t, 1.0), np.full_like(t, 0.33))
+    ts = np.arange(0, 10e-6, 10e-9)
+    write_wave(tmp_path / "wakeup_steady.dat", ts, cr_rc(ts, [(3e-6, 38.45e-15)]))
+    log = {"hit_count": 10, "pe_time": 1e-6, "fs_fall": 3.0025e-6, "shout_final": 1.25,
+           "vref_sh_final": 1.0, "vref_csa_final": 0.33, "steady_hit_time": 3e-6,
+           "steady_hit_charge": 38.45e-15}
+    for index in range(1, 11):
+        start = (3 + index) * 1e-6
+        scale = 0.95 if index < 3 else 1.0
+        write_wave(tmp_path / f"wakeup_{index}.dat", t,
+                   quiet + cr_rc(t, [(start, 38.45e-15 * scale)]) - 1.25)
+        log[f"hit_time_{index}"] = start
+        log[f"hit_charge_{index}"] = 38.45e-15
+    write_log(tmp_path / "run.log", **log)
+    lines = dict(figures.wakeup(tmp_path, tmp_path / "run.log"))
+    assert lines["baseline_settle_us"] == pytest.approx(7.0, abs=0.05)
+    assert lines["gain_settle_us"] == pytest.approx(5.0)
+    assert lines["wake_us"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_missing_files_fail(tmp_path):
+    write_log(tmp_path / "run.log", hit_time_1=14e-6, hit_charge_1=38.45e-15)
+    with pytest.raises(MeasureError):
+        figures.chain(tmp_path, tmp_path / "run.log")
+    with pytest.raises(MeasureError):
+        figures.power(tmp_path, tmp_path / "run.log")
+
+
+def test_pick_without_a_pulse_fails(tmp_path):
+    (tmp_path / "run.log").write_text("ts_reading_us = 6\n")
+    with pytest.raises(MeasureError):
+        figures.check_pick(tmp_path / "run.log")
+
+
+def test_main_reports_a_failed_measure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("ts_reading_us = 1.9\n")
+    assert figures.main(["chain"]) == 1
+    assert "figures:" in capsys.readouterr().err
+    assert figures.main(["nothing"]) == 2
