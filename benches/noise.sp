@@ -72,8 +72,9 @@ echo "hit_charge_1 = 3.845e-15"
 
 * NOISE
 * Integrated to 100 MHz, well past the shaper OTA's unity-gain frequency.
+save all
 noise v(shout) vq dec 20 1 100meg
-setplot noise2
+print onoise_total
 let total = onoise_total
 echo "onoise_total = $&total"
 .endc

@@ -18,9 +18,10 @@ iical vdd ical {ical}
 
 * DETECTOR AND CHARGE
 * Hits 16 us apart, smallest first, because the CSA recovers from 100 MIPs in milliseconds.
+* The first comes 39 us after PE rises, so the pulse is read in steady state.
 xdetector in 0 detector
-vq qstep 0 pwl(0 0 14u 0 14.005u {-q1/0.1p} 30u {-q1/0.1p} 30.005u {-(q1+q2)/0.1p}
-+ 46u {-(q1+q2)/0.1p} 46.005u {-(q1+q2+q3)/0.1p})
+vq qstep 0 pwl(0 0 40u 0 40.005u {-q1/0.1p} 56u {-q1/0.1p} 56.005u {-(q1+q2)/0.1p}
++ 72u {-(q1+q2)/0.1p} 72.005u {-(q1+q2+q3)/0.1p})
 cq qstep in 0.1p
 
 xdut in shout buf ical pe fs te ts vdd 0 bugle_strip
@@ -55,13 +56,13 @@ alterparam q2=38.45f
 alterparam q3=384.5f
 reset
 option temp=$corner_temp
-tran 10n 54u 0 20n
+tran 10n 80u 0 20n
 wrdata pulse.dat v(shout)
-echo "hit_time_1 = 14e-6"
+echo "hit_time_1 = 40e-6"
 echo "hit_charge_1 = 3.845e-15"
-echo "hit_time_2 = 30e-6"
+echo "hit_time_2 = 56e-6"
 echo "hit_charge_2 = 38.45e-15"
-echo "hit_time_3 = 46e-6"
+echo "hit_time_3 = 72e-6"
 echo "hit_charge_3 = 384.5e-15"
 .endc
 .end

@@ -37,5 +37,6 @@ save i(vprobep) i(vproben)
 tran 10n 25u 0 20n
 wrdata startup.dat i(vprobep) i(vproben)
 echo "pe_time = 1e-6"
+echo "fs_fall = 4.0025e-6"
 .endc
 .end

@@ -82,10 +82,12 @@ def wakeup(folder, log):
     release = quiet["x"] >= fixed["fs_fall"]
     at_release = int(np.argmax(release))
     lines = []
-    if gain is None:
+    end = quiet["x"][-1] - fixed["pe_time"]
+    if gain is None or base is None:
         # not settled within the run: the figure is the end of the run, and it says so
         lines.append(("wake_settled", 0))
-        gain = quiet["x"][-1] - fixed["pe_time"]
+        gain = end if gain is None else gain
+        base = end if base is None else base
     lines.append(("wake_us", max(base, gain) * 1e6))
     lines.append(("baseline_settle_us", base * 1e6))
     lines.append(("gain_settle_us", gain * 1e6))
@@ -98,13 +100,27 @@ def wakeup(folder, log):
 
 
 def startup(folder, log):
-    start = read_scalars(log, ["pe_time"])["pe_time"]
+    times = read_scalars(log, ["pe_time", "fs_fall"])
     wave = read_wrdata(folder / "startup.dat", ["unit_p", "unit_n"])
-    settle = [measure.settle_time(wave["x"], np.abs(wave[name]), start, 0.01)
-              for name in ("unit_p", "unit_n")]
-    return [("settle_us", max(settle) * 1e6),
-            ("unit_p_ua", abs(wave["unit_p"][-1]) * 1e6),
-            ("unit_n_ua", abs(wave["unit_n"][-1]) * 1e6)]
+    # settling is judged up to the FS fall, against the end of the run; the step that
+    # the release itself makes is printed apart
+    before = wave["x"] < times["fs_fall"]
+    after = wave["x"] > times["fs_fall"] + 8e-6
+    lines = []
+    settle = []
+    for name in ("unit_p", "unit_n"):
+        current = np.abs(wave[name])
+        final = current[-1]
+        try:
+            settle.append(measure.settle_time(wave["x"][before], current[before],
+                                              times["pe_time"], 0.01, final=final))
+        except MeasureError:
+            # still moving at the release: read on, past the FS fall
+            settle.append(measure.settle_time(wave["x"], current, times["pe_time"], 0.01))
+        lines.append((f"{name}_ua", final * 1e6))
+        lines.append((f"{name}_late_error_pct",
+                      float(np.max(np.abs(current[after] / final - 1))) * 100))
+    return [("settle_us", max(settle) * 1e6)] + lines
 
 
 def inject(folder, log):
@@ -143,13 +159,15 @@ def stability(folder, log):
         data = read_wrdata_complex(folder / f"{name}.dat", ["csa_out"])
         # the bench drives IN with 1 A of AC current, so csa_out is the transimpedance
         ideal = measure.ideal_transimpedance(data["x"], data["csa_out"], 20e3)
-        crossing, margin = measure.phase_margin(data["x"], data["csa_out"], ideal, 20e3)
+        # the phase is read from a decade above the fit, where the fit itself no longer
+        # sets it
+        crossing, margin = measure.phase_margin(data["x"], data["csa_out"], ideal, 200e3)
         lines += [(label, margin), (label.replace("pm_", "unity_").replace("_deg", "_mhz"),
                                     crossing / 1e6)]
     data = read_wrdata_complex(folder / "shaper.dat", ["shout", "csa_out"])
     closed = data["shout"] / data["csa_out"]
     ideal = measure.ideal_shaper(data["x"], closed, 10e3, 30e3)
-    crossing, margin = measure.phase_margin(data["x"], closed, ideal, 30e3)
+    crossing, margin = measure.phase_margin(data["x"], closed, ideal, 300e3)
     lines += [("shaper_pm_deg", margin), ("shaper_unity_mhz", crossing / 1e6)]
     return lines
 

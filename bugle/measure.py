@@ -87,14 +87,16 @@ def settle_time(t, y, t_start, band, final=None):
 
 
 def baseline_settle(t, v, final, t_start, limit):
-    """Time from t_start until v stays within limit (in volts) of final."""
+    """Time from t_start until v stays within limit (in volts) of final.
+
+    Returns None when the baseline is still off at the end of the run."""
     t = np.asarray(t, float)
     outside = (np.abs(np.asarray(v, float) - final) > limit) & (t >= t_start)
     if not np.any(outside):
         return 0.0
     last = int(np.nonzero(outside)[0][-1])
     if last == len(t) - 1:
-        raise MeasureError("the baseline is still off at the end of the run")
+        return None
     return float(t[last + 1] - t_start)
 
 

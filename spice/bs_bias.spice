@@ -202,27 +202,13 @@ xfastdiode fast_diode fast_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=16 a
 xfastoff fast_sh peb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ defines the copy while PE is low
 
 * VREF_CSA FILTER
-* The filter resistor is res_high_po, because vref_csa may carry 2 nA of DC load. Its
-* 10 MOhm then drops 20 mV, which the window of vref_csa allows. Note that this drop
-* appears only after FS falls.
-xrfcsa1 tap_csa csafilter1 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa2 csafilter1 csafilter2 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa3 csafilter2 csafilter3 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa4 csafilter3 csafilter4 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa5 csafilter4 csafilter5 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa6 csafilter5 csafilter6 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa7 csafilter6 csafilter7 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa8 csafilter7 csafilter8 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa9 csafilter8 csafilter9 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa10 csafilter9 csafilter10 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa11 csafilter10 csafilter11 vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xrfcsa12 csafilter11 vref_csa vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, narrowest for area
-xcombcsa3 tap_csa fs csafilter3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xcombcsa6 tap_csa fs csafilter6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xcombcsa9 tap_csa fs csafilter9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xccsa vref_csa vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, 3 kHz with rfcsa
+* vref_csa feeds the Rf replica, whose 0.5 nA would drop millivolts across a large
+* filter resistor and drift after FS. The CSA filters the pair gate on its own, so one
+* section of poly is enough here.
+xrfcsa1 tap_csa vref_csa vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, 42 kHz: the CSA filters its pair gate itself
+xccsa vref_csa vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF
 xbypasscsa fast_csa fs vref_csa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 $ 0.6 kOhm against 1.8 kOhm of the fast divider, which charges the CSA reference filter
-xdummycsa vref_csa fsb vref_csa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ cancels bypasscsa and the combs, sized in simulation
+xdummycsa vref_csa fsb vref_csa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ cancels bypasscsa
 
 * VREF_SH FILTER
 * PMOS in triode with their gates at vss and wells at tap_sh, 36 MOhm in all. Both

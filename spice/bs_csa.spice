@@ -75,6 +75,7 @@ xtap_6 tap_5 cascode_n cascode_n_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 * The precharge copy then sits some 40 mV high, and the replica pulls the gate back
 * within a few microseconds after FS falls.
 xtap_boost_switch replica_tap fs tap_boost_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
+xtap_boost_idle tap_boost_top fs_b vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps the stack conducting after FS, so nbias sees no step
 xtap_boost_1 tap_boost_top nbias tap_boost_1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ one nbias unit, four in series
 xtap_boost_2 tap_boost_1 nbias tap_boost_2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ one nbias unit, four in series
 xtap_boost_3 tap_boost_2 nbias tap_boost_3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ one nbias unit, four in series
@@ -96,7 +97,7 @@ xreplica feedback_gate feedback_gate vref_csa vss sky130_fd_pr__nfet_01v8 w=0.5 
 * At 0.5 nA the replica needs tens of microseconds to lift the gate from vss, so a
 * short-channel copy with its source on the shift node drives it while FS is high.
 xprecharge_source precharge_gate replica_tap vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ half the tap diode
-xprecharge precharge_gate precharge_gate shift vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=100 ad=29 as=29 pd=258 ps=258  $ gate about 40 mV above Rf at the boosted current
+xprecharge precharge_gate precharge_gate shift vss sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=330 ad=95.7 as=95.7 pd=851.4 ps=851.4  $ wide enough that the precharge lands about 10 mV above the Rf gate
 * A second copy of the precharge current is mirrored down and drawn from the shift
 * node, so the shift is the same with FS high and low and csa_out does not step at
 * release.

@@ -43,8 +43,12 @@ xload_diode fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=16 ad=4.64 as=
 xload stage1 fold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 10 at L 2, pfet tt
 xdrive shout stage1 drive_top vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=48 ad=13.92 as=13.92 pd=123.84 ps=123.84  $ 3 loads, matches the sink
 xdrive_run drive_top fs vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ off during FS, 4 mV at 30 uA
-xsink shout nbias sink_foot vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ 6 nbias units, the class-A sink
-xsink_run sink_foot fs_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ off during FS, 2 mV at 30 uA
+* The sink is steered to vdd during FS rather than cut off, so its channel charge
+* never moves and nbias sees no step when FS falls.
+xsink sink_drain nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ 6 nbias units, the class-A sink
+xsink_run_n sink_drain fs_b shout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ SHOUT sits near the dead band, so a wide gate
+xsink_run_p sink_drain fs shout vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ twice the NMOS half
+xsink_idle sink_drain fs vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ takes the sink current during FS
 xrz stage1 comp vss sky130_fd_pr__res_high_po w=0.35 l=5  $ 5.9 kOhm, moves the zero left
 xcc comp shout sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5  $ 12 pF, sets the OTA's noise bandwidth
 xcl shout vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2  $ 8 pF, holds the output stage's noise
@@ -57,6 +61,7 @@ xfs_x_n x fs vref_sh vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.
 xfs_x_p x fs_b vref_sh vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56  $ 8 reference gates
 xfold_boost boost nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ 2 nbias units, keep fold low against the Miller current
 xfold_boost_switch fold fs boost vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ on during FS only
+xfold_boost_idle boost fs_b vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps the boost conducting after FS, so nbias sees no step
 xfs_stage1_n stage1 fs fold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds stage1 at the balance point
 xfs_stage1_p stage1 fs_b fold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ pulls stage1 down from vdd at power-up
 xfs_rp_r shout fs_rp vss sky130_fd_pr__res_high_po w=0.35 l=4  $ 4.9 kOhm, isolates the follower from the load
@@ -100,7 +105,6 @@ xsink_ref_r sink_ref_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ 16
 * POWER DOWN
 xoff_shout shout pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tie
 xoff_tail tail pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
-xoff_sink_foot sink_foot pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_out_diode out_diode pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_sink_ref sink_ref pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_stage1 stage1 pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
@@ -123,7 +127,7 @@ cwire_comp comp vss 3f
 cwire_ref_p ref_p vss 4f
 cwire_sink_ref sink_ref vss 3f
 cwire_drive_top drive_top vss 3f
-cwire_sink_foot sink_foot vss 2f
+cwire_sink_drain sink_drain vss 4f
 cwire_fs_rp fs_rp vss 2f
 cwire_c1_ts c1_ts vss 6f
 cwire_c2_ts c2_ts vss 4f

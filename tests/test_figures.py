@@ -80,9 +80,19 @@ def test_startup_takes_the_slower_unit(tmp_path):
     on = np.clip(t - 1e-6, 0, None)
     write_wave(tmp_path / "startup.dat", t, -5e-6 * (1 - np.exp(-on / 0.2e-6)),
                -5e-6 * (1 - np.exp(-on / 0.4e-6)))
-    write_log(tmp_path / "run.log", pe_time=1e-6)
+    write_log(tmp_path / "run.log", pe_time=1e-6, fs_fall=4.0025e-6)
     lines = dict(figures.startup(tmp_path, tmp_path / "run.log"))
     assert lines["settle_us"] == pytest.approx(0.4 * np.log(100), rel=0.01)
+
+
+def test_startup_reads_past_the_release_when_unsettled(tmp_path):
+    t = np.linspace(0, 25e-6, 2501)
+    on = np.clip(t - 1e-6, 0, None)
+    write_wave(tmp_path / "startup.dat", t, -5e-6 * (1 - np.exp(-on / 2e-6)),
+               -5e-6 * (1 - np.exp(-on / 0.4e-6)))
+    write_log(tmp_path / "run.log", pe_time=1e-6, fs_fall=4.0025e-6)
+    lines = dict(figures.startup(tmp_path, tmp_path / "run.log"))
+    assert lines["settle_us"] == pytest.approx(2 * np.log(100), rel=0.01)
 
 
 def test_power_averages_the_window(tmp_path):

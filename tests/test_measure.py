@@ -104,6 +104,11 @@ def test_baseline_settle_finds_the_last_excursion():
     assert measure.baseline_settle(t, v, 1.2, 1e-6, 1e-3) == pytest.approx(5.5e-6, abs=1.1e-7)
 
 
+def test_baseline_settle_reports_a_baseline_still_off():
+    t = np.arange(0, 10e-6, 1e-7)
+    assert measure.baseline_settle(t, 1.2 + t * 1e3, 1.2, 1e-6, 1e-3) is None
+
+
 def test_gain_settle_in_both_orders():
     times = [3e-6, 4e-6, 5e-6, 6e-6, 7e-6]
     ratios = [0.90, 0.99, 0.97, 0.995, 1.01]
