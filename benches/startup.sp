@@ -34,6 +34,8 @@ vproben proben 0 0.9
 .control
 set num_threads=1
 save i(vprobep) i(vproben)
+* Trapezoidal integration rings on the probe currents by several percent at some corners.
+option method=gear
 tran 10n 25u 0 20n
 wrdata startup.dat i(vprobep) i(vproben)
 echo "pe_time = 1e-6"

@@ -104,7 +104,8 @@ def startup(folder, log):
     wave = read_wrdata(folder / "startup.dat", ["unit_p", "unit_n"])
     # settling is judged up to the FS fall, against the end of the run; the step that
     # the release itself makes is printed apart
-    before = wave["x"] < times["fs_fall"]
+    # the FS edge starts 2.5 ns before its mid-point, and its charge is no part of start-up
+    before = wave["x"] < times["fs_fall"] - 20e-9
     after = wave["x"] > times["fs_fall"] + 8e-6
     lines = []
     settle = []

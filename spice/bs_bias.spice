@@ -228,10 +228,10 @@ xcombsh4n tap_sh fs shfilter4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xcombsh4p tap_sh fsb shfilter4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombsh6n tap_sh fs shfilter6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombsh6p tap_sh fsb shfilter6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xbypassshn fast_sh fs vref_sh vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ with bypassshp about 15 kOhm at ss_cold
-xbypassshp fast_sh fsb vref_sh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ twice bypassshn, one 1 um finger each
-xdummyshn vref_sh fsb vref_sh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ sized in simulation for the net charge
-xdummyshp vref_sh fs vref_sh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ half of bypassshp
+xbypassshn fast_sh fs vref_sh vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ with bypassshp about 2 kOhm at ss_cold, where the shaper draws microamps through it
+xbypassshp fast_sh fsb vref_sh vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=64 ad=18.56 as=18.56 pd=166.4 ps=166.4 $ twice bypassshn, one 1 um finger each
+xdummyshn vref_sh fsb vref_sh vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28 $ half bypassshn
+xdummyshp vref_sh fs vref_sh vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=9.28 as=9.28 pd=83.2 ps=83.2 $ half of bypassshp
 xcapsh vss vref_sh vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ MOS capacitor, 1.8 pF, 2 kHz with the chain
 * The shaper's hold switch on its summing node opens onto vref_sh when FS falls, so
 * vref_sh carries 20 pF more to keep that charge below 0.2 mV.

@@ -108,15 +108,14 @@ xprecharge_switch feedback_gate fs precharge_gate vss sky130_fd_pr__nfet_01v8 w=
 
 * REFERENCE FILTER
 * The noise of vref_csa reaches the output as the pair's own would, and the bias
-* filter leaves 13 nV/rtHz at 100 kHz. A 1 GOhm weak-inversion stack and 10 pF bring it
-* below 1 nV/rtHz. The pair gate draws no current, so the stack drops nothing, and FS
-* charges the capacitor through a bypass.
+* filter leaves 13 nV/rtHz at 100 kHz. A weak-inversion pair of about 500 MOhm and 20 pF
+* bring it below 0.5 nV/rtHz. The pair gate draws no current, so the stack drops nothing,
+* and FS charges the capacitor through a bypass. Only two devices hang on the Rf gate,
+* because every femtofarad there slows the replica after FS.
 xreference_1 vref_csa feedback_gate reference_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 270 MOhm near vref_csa, a fifth of the Rf current
-xreference_2 reference_1 feedback_gate reference_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as reference_1
-xreference_3 reference_2 feedback_gate reference_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as reference_1
-xreference_4 reference_3 feedback_gate reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as reference_1
-xreference_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF
-xreference_bypass vref_csa fs reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 13 pF in tens of ns
+xreference_2 reference_1 feedback_gate reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as reference_1
+xreference_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF
+xreference_bypass vref_csa fs reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 23 pF in tens of ns from the fast divider
 xreference_dummy reference fs_b reference vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the bypass
 
 * POWER DOWN
