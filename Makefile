@@ -4,7 +4,7 @@ BENCH ?= chain
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all deps gmid test bench signoff crossings plots clean
+.PHONY: all deps gmid test bench signoff clean
 
 all: test signoff
 
@@ -29,9 +29,6 @@ signoff: $(STAMP) gmid
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; \
 	done; echo "== signoff/pending"; cat signoff/pending; exit $$status
-
-plots: $(STAMP)
-	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build spec

@@ -64,3 +64,37 @@ there is printed at every corner.
      - erodes CI time
      - Planted faults aim at rows without samples; run times are recorded.
      - README run-time table
+   * - 10
+     - The tester reads the peaking time from TE rise to the BUF peak, which runs about
+       0.14 us later than the impulse reading at SHOUT. A part with RC at 0.87 of nominal
+       reads 1.66 us at TS = 0, keeps TS = 0 and peaks at 1.52 us. The benches also chose
+       TS again at each temperature.
+     - ships parts below the peaking limit
+     - TS is picked once at 27 C from the tester's own reading, a 10-MIP test injection
+       from TE rise to the BUF peak, with TS = 1 below 1.85 us, and held at every
+       temperature. A case at RC of 0.87 is not built yet and is listed as pending.
+     - pulse, linearity, noise, wakeup, chain and inject benches (``ts_reading_us``,
+       ``ts_setting``); the figures script refuses a reading outside 0.5 to 5.5 us
+   * - 11
+     - Each 10-MIP test injection lowers node N by about 75 mV and nothing restores it
+       between pulses, so a tester that repeats injections sees the charge collapse.
+     - blocks test injection
+     - FS resets N to the dump level. Before each TE pulse the tester raises FS for 2 us
+       and waits 15 us.
+     - inject bench: 25 injections of 10 MIPs in one on-period, then one of 1 MIP, each
+       against a bench hit, at every corner
+   * - 12
+     - The CSA loop gain rises 3.3 and 4.4 times at Cd = 1 pF and with no strip, so a
+       CSA that just meets 45 degrees at 10 pF oscillates on the tester.
+     - blocks test mode
+     - The CSA's phase margin is held at 45 degrees at Cd = 1 pF and with no strip. The
+       injected pulse with no strip is not built yet and is listed as pending.
+     - stability bench, project row ``csa_phase_margin_small_strip`` at every corner
+   * - 13
+     - A random imbalance of the demagnifier's cancelled standing current leaves a
+       baseline step after FS that decays with R2 C2, and no wake-up run had mismatch.
+     - blocks wake-up
+     - The ratioed devices of the demagnifier and its cancelling source are repeated
+       units, so the corner models no longer shift them apart. A budget for the random
+       part is not set yet and is listed as pending.
+     - wakeup bench, project row ``wakeup_mismatch`` with eight fixed-seed samples at tt

@@ -178,27 +178,43 @@ xdiodesh diode_sh diode_sh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as
 
 * FAST DIVIDER
 * While FS is high the shaper holds its summing node on vref_sh and charges 30 to
-* 40 pF from it. A copy of the divider at 16 times the current carries that charge, so
+* 40 pF from it. A copy of the divider at 32 times the current carries that charge, so
 * tap_sh and tap_csa are left undisturbed. It runs only while PE and FS are both high.
-xfastswitch1 fast_mid peb vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=128 ad=37.12 as=37.12 pd=330.24 ps=330.24 $ 16 times topswitch, half the drop
-xfastswitch2 fast_top fsb fast_mid vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=128 ad=37.12 as=37.12 pd=330.24 ps=330.24 $ 16 times topswitch, half the drop
-xrfasta1 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, four in parallel
-xrfasta2 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, four in parallel
-xrfasta3 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, four in parallel
-xrfasta4 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, four in parallel
+xfastswitch1 fast_mid peb vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=0.5 nf=256 ad=74.24 as=74.24 pd=660.48 ps=660.48 $ 32 times topswitch, half the drop
+xfastswitch2 fast_top fsb fast_mid vdd sky130_fd_pr__pfet_01v8 w=256 l=0.5 nf=256 ad=74.24 as=74.24 pd=660.48 ps=660.48 $ 32 times topswitch, half the drop
+xrfasta1 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta2 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta3 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta4 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta5 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta6 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta7 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta8 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
 xrfastb1 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
 xrfastb2 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
 xrfastb3 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
 xrfastb4 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb5 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb6 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb7 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb8 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
 xrfastc1 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
 xrfastc2 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
 xrfastc3 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
 xrfastc4 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc5 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc6 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc7 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc8 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
 xrfastbeta1 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
 xrfastbeta2 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
 xrfastbeta3 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
 xrfastbeta4 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
-xfastdiode fast_diode fast_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28 $ 16 fingers of diodesh
+xrfastbeta5 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta6 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta7 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta8 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xfastdiode fast_diode fast_diode vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=32 ad=4.64 as=4.64 pd=50.56 ps=50.56 $ 32 fingers of diodesh
 xfastoff fast_sh peb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ defines the copy while PE is low
 
 * VREF_CSA FILTER
@@ -228,10 +244,10 @@ xcombsh4n tap_sh fs shfilter4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xcombsh4p tap_sh fsb shfilter4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombsh6n tap_sh fs shfilter6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombsh6p tap_sh fsb shfilter6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xbypassshn fast_sh fs vref_sh vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ with bypassshp about 2 kOhm at ss_cold, where the shaper draws microamps through it
-xbypassshp fast_sh fsb vref_sh vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=64 ad=18.56 as=18.56 pd=166.4 ps=166.4 $ twice bypassshn, one 1 um finger each
-xdummyshn vref_sh fsb vref_sh vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28 $ half bypassshn
-xdummyshp vref_sh fs vref_sh vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=9.28 as=9.28 pd=83.2 ps=83.2 $ half of bypassshp
+xbypassshn fast_sh fs vref_sh vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56 $ with bypassshp about 1 kOhm at ss_cold, where the shaper draws microamps through it
+xbypassshp fast_sh fsb vref_sh vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=128 ad=37.12 as=37.12 pd=332.8 ps=332.8 $ twice bypassshn, one 1 um finger each
+xdummyshn vref_sh fsb vref_sh vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56 $ half bypassshn
+xdummyshp vref_sh fs vref_sh vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=64 ad=18.56 as=18.56 pd=166.4 ps=166.4 $ half of bypassshp
 xcapsh vss vref_sh vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ MOS capacitor, 1.8 pF, 2 kHz with the chain
 * The shaper's hold switch on its summing node opens onto vref_sh when FS falls, so
 * vref_sh carries 20 pF more to keep that charge below 0.2 mV.

@@ -7,7 +7,19 @@ xpeinv peb pe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xpeinvp peb pe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up
 
 * CALIBRATION MIRROR 1/100
-xdiode ical ical vss vss sky130_fd_pr__nfet_01v8 w=100 l=8 nf=100 ad=29 as=29 pd=258 ps=258 $ 100 units; 0.19 uA/um at ICAL 19.2 uA, nfet tt L 8 near gm/ID 14
+* The diode is built from units identical to the sink: the kit's corner models shift a
+* single instance of nf=100 differently from one of nf=1, by -6% at ss and +5% at ff.
+* Each line of m=10 shares one mismatch draw; ten lines give ten draws.
+xdiode0 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units of w=1 l=8, 0.19 uA/um at ICAL 19.2 uA, nfet tt L 8 near gm/ID 14
+xdiode1 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units
+xdiode2 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units
+xdiode3 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units
+xdiode4 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units
+xdiode5 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units
+xdiode6 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units
+xdiode7 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units
+xdiode8 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units
+xdiode9 ical ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ ten units
 xsink drain ical vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit of the diode, ratio 1/100
 
 * STEERING

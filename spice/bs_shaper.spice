@@ -9,16 +9,17 @@ xts_inv_n ts_b ts vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xts_inv_p ts_b ts vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ logic size
 
 * INPUT NETWORK
-* FS shorts all of R1 but its last 10 kOhm, which keeps C1 from loading the CSA's
-* output directly and still charges C1 within 0.2 us.
-xr1 csa_out r1_tap vss sky130_fd_pr__res_high_po w=1.41 l=270  $ 62.7 kOhm, with the CSA's 8 kOhm sets the peaking time
-xr1_end r1_tap input vss sky130_fd_pr__res_high_po w=1.41 l=43.2  $ 10 kOhm left during FS
+* FS shorts all of R1 but its last 3 kOhm, which keeps C1 from loading the CSA's
+* output directly. C1 must follow csa_out and X within millivolts when FS falls,
+* since any charge left on it comes out as a slow pulse at SHOUT.
+xr1 csa_out r1_tap vss sky130_fd_pr__res_high_po w=1.41 l=300.2  $ 69.7 kOhm, with the CSA's 8 kOhm sets the peaking time
+xr1_end r1_tap input vss sky130_fd_pr__res_high_po w=1.41 l=13  $ 3 kOhm left during FS
 xc1 input x sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ C1 20 pF
 xfs_r1 csa_out fs r1_tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ shorts R1 during FS, csa_out near 0.65 V
 
 * FEEDBACK
-xc2 x shout sky130_fd_pr__cap_mim_m3_1 w=62.1 l=62.1  $ C2 7.71 pF, sets the gain C1/C2
-xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=226.2  $ Rp 52.5 kOhm, R2 is 4 times Rp
+xc2 x shout sky130_fd_pr__cap_mim_m3_1 w=60.8 l=60.8  $ C2 7.4 pF, sets the gain C1/C2 so the chain lands near 1.18 mV/fC
+xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=235.3  $ Rp 54.6 kOhm, R2 is 4 times Rp, R2 C2 as before
 
 * PEAKING TIME SELECT
 * A third more C1 and C2 is switched in at X, which holds still at vref_sh, so the
@@ -29,7 +30,7 @@ xts_c1_n c1_ts ts x vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64
 xts_c1_p c1_ts ts_b x vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 8 reference gates
 xts_c1_off_n c1_ts ts_b input vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries no signal
 xts_c1_off_p c1_ts ts input vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ carries no signal
-xc2_ts shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=35.7 l=35.7  $ a third of C2
+xc2_ts shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=35.0 l=35.0  $ a third of C2
 xts_c2_n c2_ts ts x vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 4 reference gates
 xts_c2_p c2_ts ts_b x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ 4 reference gates
 xts_c2_off_n c2_ts ts_b shout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries no signal
@@ -79,7 +80,10 @@ xfollow mirror_in follow vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=1.74 as
 xfollow_sink follow sink_ref follow_foot vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ same as sink_ref
 xfollow_sink_r follow_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ same as sink_ref
 xcopy out_diode follow vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ same as the follower source
-xout_diode out_diode out_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ gm/ID 12 at L 16, nfet tt
+xout_diode0 out_diode out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 4 units of xout, gm/ID 12 at L 16, nfet tt
+xout_diode1 out_diode out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ unit of xout
+xout_diode2 out_diode out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ unit of xout
+xout_diode3 out_diode out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ unit of xout
 xout x out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 1/4 of out_diode, the demagnification
 xcancel x ref_p cancel_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/32 of ref_p, cancels the standing current of xout
 xcancel_r1 cancel_foot2 cancel_foot1 vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ four units long, in series
@@ -91,10 +95,19 @@ xcancel_r4 vdd cancel_foot4 vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ four
 * pbias is left unconnected. Every current here derives from nbias, so the standing
 * currents of the demagnifier cancel without relying on the match of the two bias outputs.
 xref_feed ref_p nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ 2 nbias units, more than one to dilute their flicker
-xref_p ref_p ref_p ref_p_foot vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 12 at L 2, pfet tt, 10 uA
+* Ratioed devices here are repeated units of the device they are compared with: the
+* kit's corner models move one instance of many fingers by 2 to 3% against one finger,
+* and the standing currents must cancel at X within a few nA.
+xref_p0 ref_p ref_p ref_p_foot vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ 32 units of xcancel, gm/ID 12 at L 2, pfet tt, 10 uA
+xref_p1 ref_p ref_p ref_p_foot vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ 8 units
+xref_p2 ref_p ref_p ref_p_foot vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ 8 units
+xref_p3 ref_p ref_p ref_p_foot vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ 8 units
 xref_p_r1 vdd ref_p_foot vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, 40 kOhm, in parallel
 xref_p_r2 vdd ref_p_foot vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, 40 kOhm, in parallel
-xsink_feed sink_ref ref_p sink_feed_foot1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ 1/8 of ref_p, 1.25 uA
+xsink_feed0 sink_ref ref_p sink_feed_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 units, 1/8 of ref_p, 1.25 uA
+xsink_feed1 sink_ref ref_p sink_feed_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+xsink_feed2 sink_ref ref_p sink_feed_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+xsink_feed3 sink_ref ref_p sink_feed_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
 xsink_feed_r1 sink_feed_foot2 sink_feed_foot1 vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, in series
 xsink_feed_r2 sink_feed_foot3 sink_feed_foot2 vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, in series
 xsink_feed_r3 sink_feed_foot4 sink_feed_foot3 vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, in series

@@ -27,11 +27,31 @@ cap_mim_m3_1 and res_high_po.
 
 ## Results
 
-Figures are from `signoff sim signoff/bugle_strip.toml BENCH --corner tt` on the
-schematic netlists (junction areas and estimated wire loads, no layout). The rows at
-the other corners and the open items are listed in `signoff/pending`.
+Every figure below comes from one `signoff run signoff/bugle_strip.toml` on the
+schematic netlists, with junction areas and estimated wire loads and no layout. The tt
+column is the typical corner (1.8 V, 27 C), over eight fixed-seed mismatch samples where
+the row has them. The corners column spans tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Rows that are not met, and the parts of the specification not built yet, are listed in
+`signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | Corners | Bench | Status |
+|---|---|---|---|---|---|
+| Peak gain at SHOUT | 1.0 to 1.4 mV/fC | 1.16 to 1.22 | 1.02 to 1.37 | pulse, 8 samples a corner | met |
+| Peaking time | 1.6 to 2.5 us | 1.74 to 1.88 | 1.68 to 2.38 | pulse, 8 samples a corner | met |
+| INL, 1 to 100 MIPs | at most 1% FS | 0.10 | 0.06 to 0.35 | linearity | met |
+| ENC at Cd = 10 pF | at most 500 e | 731 | 636 to 812 | noise | not met |
+| Wake-up | at most 10 us | 9.2 | 3.2 to 13.2 | wakeup | not met |
+| Wake-up with mismatch | at most 10 us | 3.2 to 11.0 | tt only | wakeup, 8 samples | not met |
+| Bias start-up | at most 2 us | 1.02 | 0.86 to 1.02 | startup | met |
+| Supply power | at most 0.8 mW | 0.646 | tt only | power | met |
+| Test injection, 1 and 10 MIPs | within 10% | 2.5 to 2.6 | 0.1 to 4.5 | inject | met |
+| Whole channel, 10-MIP hit | 1.0 to 1.4 mV/fC | 1.19 | 1.05 to 1.33 | chain | met |
+| CSA phase margin, Cd = 10 pF | at least 45 deg | 96 | 94 to 98 | stability | met |
+| CSA phase margin, Cd = 1 pF and none | at least 45 deg | 64 to 77 | 63 to 77 | stability | met |
+| Shaper phase margin | at least 45 deg | 57 | 50 to 59 | stability | met |
+| Model against transistors | within 3% | | | no model yet | not built |
+| ENC slope (stretch) | at most 15 e/pF | | | no model yet | not built |
+| Wake-up (stretch) | at most 5 us | 9.2 | 3.2 to 13.2 | wakeup | not met |
 
 ## Ports
 
@@ -39,7 +59,7 @@ RESULTS_TABLE
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | IN | analog in | strip; electrons flow in; idles at vref_csa, about 0.34 V |
-| SHOUT | analog out | shaper output; baseline about 1.25 V, pulses down by 1.13 mV/fC |
+| SHOUT | analog out | shaper output; baseline about 1.25 V, pulses down by about 1.2 mV/fC |
 | BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.48 V at rest |
 | ICAL | analog in | test current from the tester, sunk by an on-chip mirror of ratio 1/100; tie to VSS when unused |
 | PE | digital in | 1 powers the channel; 0 draws only leakage |
@@ -48,7 +68,7 @@ RESULTS_TABLE
 | TS | digital in | static peaking-time select: 0 for 1.75 us, 1 for 2.3 us nominal |
 
 Test injection must start from a reset node N. Before each TE pulse the tester raises FS
-for 2 us and then waits 10 us, so that the channel has settled again. For 1 MIP and 10
+for 2 us and then waits 15 us, so that the channel has settled again. For 1 MIP and 10
 MIPs at T = 200 ns, ICAL is 1.9225 uA and 19.225 uA.
 
 TS is chosen per part at 27 C from the tester's own reading: a 10-MIP test injection, TE
@@ -83,4 +103,24 @@ failing item is listed in `signoff/pending`, with its figure and reason.
 `make gmid` builds the tables, and `python3 tools/gmid.py lookup pfet tt 0.5 14` reads a
 point. `make bench BENCH=pulse CORNER=ss_cold` runs one bench at one corner.
 
-RUNTIME_TABLE
+## Run time
+
+CPU time of one ngspice run of each deck at tt, from the run folders of a whole
+`signoff run` (one thread each, on this project's build machine):
+
+| Bench | CPU s |
+|---|---|
+| startup | 3.9 |
+| power | 3.8 |
+| chain | 5.5 |
+| noise | 9.3 |
+| pulse | 10.0 |
+| stability | 13.0 |
+| linearity | 22.1 |
+| wakeup | 34.3 |
+| inject | 42.6 |
+
+A whole `signoff run` makes 84 such runs (five corners, and eight mismatch samples for
+the pulse rows and for the wake-up at tt) and took 24 CPU minutes, 3.2 minutes of wall
+time on eight cores. The whole CI job, from the tests to the pending list, took
+CI_WALL_TIME on a clean clone.

@@ -37,3 +37,139 @@ sources around the block) unless a note names a bench of `signoff/bugle_strip.to
 - **A pick without a pulse.** While a block did not yet pulse, the TS pick read the end of
   its window and chose TS = 0. The figures script now refuses a reading outside 0.5 to
   5.5 us, so such a run gives no figure.
+
+## CSA
+
+- **Folding sinks in triode.** With csa_out idling 10 mV above IN at 0.34 V, the folding
+  nodes sat at 0.18 V, the sinks were half in triode, and the block alone gave 650 e.
+  Rf now returns to csa_out through a 100 kOhm poly level shift at 3 uA, so csa_out
+  idles 0.3 V above IN and the sinks get 0.25 V of poly degeneration.
+- **Shift current noise.** The 3 uA of the level shift first came from nbias units and
+  added about 110 e. It now comes from a degenerated sink, with a matched dummy on the
+  mirror side so the load mirror stays 1:1.
+- **I_F over corners.** Mirrors of different L track differently with temperature, and
+  I_F spread four times over the corners. The replica uses stacks of one finger of the
+  same geometry.
+- **Long replica.** A stack at L = 40 um fell outside the model bins; it became ten
+  devices of L = 4 um, later 0.5 um.
+- **Cascode current.** Sinks and tail matched only through their VDS, so the cascode
+  branch ran from 3.7 to 17 uA over corners. The sinks now take their own 1/21 reference.
+- **Phase margin without a strip.** At Cd = 0 the margin was 25 to 42 degrees, set by the
+  folding poles. A 2 pF MIM with 1.6 kOhm in series across the output brings it above 60.
+- **Rf gate at power-up.** At 0.5 nA the replica took tens of microseconds to lift the
+  Rf gate, so a short-channel copy precharges it while FS is high. It first landed 40 mV
+  high; a wider copy lands about 10 mV high.
+- **Reference noise.** The bias filter leaves 13 nV/rtHz on vref_csa at 100 kHz, several
+  times the input pair's own noise. The pair gate now sees vref_csa through about
+  500 MOhm of weak-inversion MOS and 20 pF, bypassed while FS is high. A first version
+  hung four devices and 0.24 pF on the Rf gate, which slowed the replica after FS so much
+  that the SHOUT baseline sagged by 1 mV for 20 us. Two devices fix it.
+
+## Shaper
+
+- **Sign of the demagnifier.** A single mirror from Rp to the summing node inverts the
+  current, so R2 came out negative and the loop latched at DC. The feedback now runs
+  through a PMOS common-gate input, a PMOS copy and an NMOS output mirror of 1/4.
+- **Baseline and FS.** With the mirror input at a low node, Rp carried DC and shorting it
+  during FS moved the baseline by 0.7 V. A flipped voltage follower holds the mirror input
+  at the baseline (about 1.25 V), and Rp carries no DC.
+- **Power of the demagnifier.** A 20 uA class-A demagnifier gave five times the noise of a
+  plain R2 and broke the current budget. The follower is class AB, 1.25 uA standing.
+- **Filters on mirror gates.** 1 MOhm poly filters added more noise below their corner
+  than they removed, and MOS pseudo-resistors left the operating point undefined. Both
+  were removed.
+- **Common-gate well.** In its own well, the common-gate device's well diode was forward
+  biased while PE was low (231 uA). Its body goes to vdd and its gate to the PE complement.
+- **TS by capacitance.** Resistor segments would put signal switches in the dead band, so
+  TS switches a third more C1 and C2 at the summing node, which sits still. A third
+  rather than 31% makes up for the OTA's fixed delay.
+- **Output noise floor.** The output stage's floor of 21 to 27 nV/rtHz up to 100 MHz is
+  held by an 8 pF load capacitor.
+- **SHOUT latched after FS.** The output mirror can only sink from the summing node, so
+  SHOUT ran to vdd after FS. During FS the summing node is held at vref_sh, the output
+  stage is off and SHOUT is tied to the baseline node through 5 kOhm.
+
+## Bias
+
+- **Slew of the loads.** 5 uA into 5 to 6 pF of gates settled in over 2 us. The output
+  branches run four times their current for 0.6 us after PE rises.
+- **Chain nodes.** The inner nodes of the MOS filter chains started at a rail and dumped
+  charge after FS (up to 100 mV). Every fourth node is driven while FS is high.
+- **Zero-current state.** The operating point at ff_hot found the zero-current state of
+  the beta multiplier; a 0.1 uA bleed keeps the start-up active.
+- **Leaky pull-ups.** Separate pull-ups on the filtered outputs leaked 0.7 nA at ff_hot and
+  moved pbias by 7 mV. pbias is tied to vdd through half of its bypass while PE is low.
+
+## Whole channel
+
+- **References dragged during FS.** In the first whole-channel run the CSA and both
+  references swung with a period near 1 us during FS, and csa_out ran to 1.4 V after
+  FS fell. The shaper's summing node, held at vref_sh during FS, drew 30 to 40 pF of
+  charge from a divider tap of 40 kOhm shared with vref_csa. A copy of the divider at
+  16 times the current now drives vref_sh and vref_csa while FS is high, and vref_sh
+  carries 20 pF more against the charge of the hold switch.
+- **R1 shorted onto the CSA.** Shorting all of R1 during FS put C1 directly on csa_out,
+  which the CSA could not settle. The last 10 kOhm of R1 stays in series.
+- **FS of 2 us.** With the whole channel loading the references, 2 us was not enough for
+  the references to settle before the filters froze them. FS is now held for 3 us after
+  PE rises; the bias still starts in about 1 us.
+- **Replica current in the vref_csa filter.** The Rf replica puts 0.5 nA into vref_csa,
+  which dropped 5 mV across the 10 MOhm filter and drifted for 50 us after FS. With the
+  pair gate filtered in the CSA, the bias keeps one 0.8 MOhm section on vref_csa.
+- **nbias step at FS fall.** Devices on nbias whose channels switched off or on with FS (a
+  boost stack in the CSA, the boost and the class-A sink of the shaper) moved nbias by
+  11 mV when FS fell, and the filter took 50 us to recover. They are now steered to vdd
+  instead of switched off.
+- **Start-up probe ringing.** The start-up bench read the PMOS unit current with 5 to 8%
+  of alternating error at ss_cold and ff_hot under trapezoidal integration. The bench
+  uses Gear integration.
+- **Steady-state pulses.** The pulse bench first hit at 14 us after PE, on the tail of the
+  wake-up, and its 1-MIP gain spread 9% below the 100-MIP gain over mismatch samples.
+  Its hits now start 39 us after PE.
+- **Gain below 1 mV/fC at ss_hot.** With C2 at 7.71 pF, mismatch samples of the pulse bench
+  read 0.98 mV/fC at ss_hot (and about 1.13 at tt). C2 is now 7.4 pF and Rp 54.6 kOhm, so
+  R2 C2 is unchanged; the pulse bench at ss_hot then read at least 1.020 mV/fC over its
+  eight samples.
+- **Injector mirror off by 6% at the process corners.** The inject bench read the test
+  charge 8.3% low at ss_cold and 3% high at ff_hot, at 10 MIPs. The sink carried 181 nA at
+  ss_cold against 192 nA at tt, with equal drain and gate voltages: the kit's corner models
+  shift one instance of nf = 100 differently from one of nf = 1 (a check of the two
+  alone gave -5.8% at ss, 0 at tt and +5.5% at ff). The diode is now ten instances of the
+  sink's own unit, each with m = 10; the inject bench then read at most 2.5% at tt, 2.7%
+  at ss_cold and 4.5% at ff_hot.
+
+## Wake-up
+
+The wakeup bench still misses 10 us at ff_hot and ff_cold and in two of its eight
+mismatch samples at tt. The baseline, not the gain, sets every late figure.
+
+- **Attempt 1, repeated units in the demagnifier.** The corner models shift an instance
+  of many fingers by 2 to 3% against one finger (a check of nf = 8 and nf = 32 against
+  nf = 1 gave +3.1% and +2.4% at ss, -2.1% and -1.3% at ff). The devices compared in the
+  demagnifier and its cancelling source are now repeated units. The wakeup bench at
+  ss_cold did not move (11.7 us), so this was not the cause there, but the change stays.
+- **Attempt 2, C1 left off its final charge.** At ss_cold the CSA settles late in FS, and
+  the current that charges C1 pulled vref_sh 24 mV low at 2.8 us through the fast divider.
+  With 10 kOhm left of R1, C1 still lagged csa_out and X by about 7 mV when FS fell, and
+  that charge came out as a 14 mV positive pulse at SHOUT 2 us later. The fast divider
+  now runs at 32 times the slow one, the vref_sh bypass is twice as wide, and 3 kOhm of
+  R1 is left during FS. The wakeup bench then read 7.5 us at ss_cold (from 11.7) and
+  3.2 us at ss_hot, but 9.2 us at tt (from 3.2) and 13.2 us at ff_hot (from 11.8): the
+  old lag of C1 had partly cancelled the negative tail below.
+- **Attempt 3, the CSA at FS release.** Runs of the quiet wake-up alone (debug decks, tt,
+  schematic) split the remaining tail into two parts of about 0.5 mV each at 10 us. With
+  the detector leakage set to zero the tail stayed. Ideal sources in place of vref_csa,
+  vref_sh, pbias and nbias, or of the Rf gate, did not remove it. The level shift read
+  1.9 mV low during FS, because the precharge and return currents of the Rf gate, both
+  boosted about tenfold during FS, differ there by some 19 nA, and the step that follows
+  FS lands across Rf. Moving the precharge source and the return sink to vref_csa removed
+  that step, but the baseline at 10 us did not improve (-1.06 mV against -1.02 mV).
+  Switching the precharge off after FS, with no return, left the operating point of the
+  channel in a dead state. Neither variant was kept.
+- **The leakage takeover.** During FS the reset switch carries the detector leakage, and
+  Rf carries none. After FS, Rf must build about 6 mV across itself to carry 100 pA, and
+  until it does the leakage integrates on Cf. The CR-RC turns that ramp into a baseline
+  offset of about I_leak times the gain times R2 C2 over 0.37, or 0.7 mV, which decays
+  with Cf U_T / I_F, some 40 us. With the leakage on, the baseline at 10 us was 0.45 mV
+  lower than with it off (tt, schematic). Every other error at FS release must therefore
+  stay below about 0.5 mV.
