@@ -67,5 +67,26 @@ foreach strip 10p 1p 0p
     wrdata shaper.dat v(shout) v(xdut.csa_out)
   end
 end
+
+* INJECTION WITHOUT A STRIP
+* A 10-MIP test injection from power-up, once on the 10 pF strip and once with no strip
+* bonded, as the tester sees a bare part.
+alterparam pe0=0
+alterparam fs0=1
+alterparam teon=1
+alterparam ical=19.225u
+alterparam tte=20u
+foreach strip 10p 0p
+  alterparam cdet=$strip
+  alterparam leak=100p
+  if $strip eq 0p
+    alterparam leak=0
+  end
+  reset
+  option temp=$corner_temp
+  tran 10n 27u 0 20n
+  wrdata inject_{$strip}.dat v(buf)
+end
+echo "inject_time = 20e-6"
 .endc
 .end

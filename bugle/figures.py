@@ -170,7 +170,18 @@ def stability(folder, log):
     ideal = measure.ideal_shaper(data["x"], closed, 10e3, 30e3)
     crossing, margin = measure.phase_margin(data["x"], closed, ideal, 300e3)
     lines += [("shaper_pm_deg", margin), ("shaper_unity_mhz", crossing / 1e6)]
-    return lines
+    return lines + no_strip(folder, log)
+
+
+def no_strip(folder, log):
+    t_inject = read_scalars(log, ["inject_time"])["inject_time"]
+    heights = {}
+    for strip in ("10p", "0p"):
+        wave = read_wrdata(folder / f"inject_{strip}.dat", ["buf"])
+        heights[strip] = measure.pulse(wave["x"], wave["buf"], t_inject, PULSE_WINDOW)[0]
+    ratio = heights["0p"] / heights["10p"]
+    return [("no_strip_error_pct", abs(ratio - 1) * 100),
+            ("no_strip_signed_pct", (ratio - 1) * 100)]
 
 
 # benches whose deck picks TS from the tester's reading

@@ -72,7 +72,10 @@ there is printed at every corner.
      - ships parts below the peaking limit
      - TS is picked once at 27 C from the tester's own reading, a 10-MIP test injection
        from TE rise to the BUF peak, with TS = 1 below 1.85 us, and held at every
-       temperature. A case at RC of 0.87 is not built yet and is listed as pending.
+       temperature. With this threshold the pick flips near RC of 0.96 at tt, where the
+       TS = 0 peaking of 1.74 to 1.88 us scales to about 1.67 us at the least (an
+       estimate, not a run). A case at a chosen RC is not built yet and is listed as
+       pending.
      - pulse, linearity, noise, wakeup, chain and inject benches (``ts_reading_us``,
        ``ts_setting``); the figures script refuses a reading outside 0.5 to 5.5 us
    * - 11
@@ -87,9 +90,12 @@ there is printed at every corner.
      - The CSA loop gain rises 3.3 and 4.4 times at Cd = 1 pF and with no strip, so a
        CSA that just meets 45 degrees at 10 pF oscillates on the tester.
      - blocks test mode
-     - The CSA's phase margin is held at 45 degrees at Cd = 1 pF and with no strip. The
-       injected pulse with no strip is not built yet and is listed as pending.
-     - stability bench, project row ``csa_phase_margin_small_strip`` at every corner
+     - The CSA's phase margin is held at 45 degrees at Cd = 1 pF and with no strip, and a
+       10-MIP test injection with no strip is compared with the same on the strip. The
+       bare part reads 6 to 9.9% high over the corners, which uses most of the 10% of the
+       project row.
+     - stability bench, project rows ``csa_phase_margin_small_strip`` and
+       ``inject_no_strip`` at every corner
    * - 13
      - A random imbalance of the demagnifier's cancelled standing current leaves a
        baseline step after FS that decays with R2 C2, and no wake-up run had mismatch.

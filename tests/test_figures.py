@@ -118,6 +118,40 @@ def test_inject_compares_with_the_bench_hits(tmp_path):
     assert errors[2] == pytest.approx(8, abs=0.3)
 
 
+def write_no_strip(folder, strip_charge, bare_charge):
+    t = np.arange(0, 27e-6, 10e-9)
+    write_wave(folder / "inject_10p.dat", t, cr_rc(t, [(20e-6, strip_charge)], base=0.5))
+    write_wave(folder / "inject_0p.dat", t, cr_rc(t, [(20e-6, bare_charge)], base=0.5))
+    write_log(folder / "run.log", inject_time=20e-6)
+
+
+def test_no_strip_against_the_strip(tmp_path):
+    write_no_strip(tmp_path, 38.45e-15, 38.45e-15 * 1.06)
+    lines = dict(figures.no_strip(tmp_path, tmp_path / "run.log"))
+    assert lines["no_strip_error_pct"] == pytest.approx(6, abs=0.05)
+    assert lines["no_strip_signed_pct"] == pytest.approx(6, abs=0.05)
+
+
+def test_no_strip_low_and_doubled(tmp_path):
+    write_no_strip(tmp_path, 38.45e-15 * 1.06, 38.45e-15)
+    lines = dict(figures.no_strip(tmp_path, tmp_path / "run.log"))
+    assert lines["no_strip_error_pct"] == pytest.approx(5.66, abs=0.05)
+    assert lines["no_strip_signed_pct"] == pytest.approx(-5.66, abs=0.05)
+    write_no_strip(tmp_path, 38.45e-15, 38.45e-15 * 2)
+    lines = dict(figures.no_strip(tmp_path, tmp_path / "run.log"))
+    assert lines["no_strip_error_pct"] == pytest.approx(100, abs=0.5)
+
+
+def test_no_strip_without_its_run_fails(tmp_path):
+    write_no_strip(tmp_path, 38.45e-15, 38.45e-15)
+    (tmp_path / "inject_0p.dat").unlink()
+    with pytest.raises(MeasureError):
+        figures.no_strip(tmp_path, tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("ts_reading_us = 1.9\n")
+    with pytest.raises(MeasureError):
+        figures.no_strip(tmp_path, tmp_path / "run.log")
+
+
 def test_wakeup_from_a_late_baseline(tmp_path):
     t = np.arange(0, 19e-6, 10e-9)
     # the baseline reaches 1 mV of its final value at 7 us after PE

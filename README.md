@@ -45,6 +45,7 @@ Rows that are not met, and the parts of the specification not built yet, are lis
 | Bias start-up | at most 2 us | 1.02 | 0.86 to 1.02 | startup | met |
 | Supply power | at most 0.8 mW | 0.646 | tt only | power | met |
 | Test injection, 1 and 10 MIPs | within 10% | 2.5 to 2.6 | 0.1 to 4.5 | inject | met |
+| Test injection with no strip, against the strip | within 10% | 7.8 | 6.0 to 9.9 | stability | met |
 | Whole channel, 10-MIP hit | 1.0 to 1.4 mV/fC | 1.19 | 1.05 to 1.33 | chain | met |
 | CSA phase margin, Cd = 10 pF | at least 45 deg | 96 | 94 to 98 | stability | met |
 | CSA phase margin, Cd = 1 pF and none | at least 45 deg | 64 to 77 | 63 to 77 | stability | met |
@@ -115,7 +116,7 @@ CPU time of one ngspice run of each deck at tt, from the run folders of a whole
 | chain | 5.5 |
 | noise | 9.3 |
 | pulse | 10.0 |
-| stability | 13.0 |
+| stability | 16.7 |
 | linearity | 22.1 |
 | wakeup | 34.3 |
 | inject | 42.6 |

@@ -173,3 +173,13 @@ mismatch samples at tt. The baseline, not the gain, sets every late figure.
   with Cf U_T / I_F, some 40 us. With the leakage on, the baseline at 10 us was 0.45 mV
   lower than with it off (tt, schematic). Every other error at FS release must therefore
   stay below about 0.5 mV.
+
+## Test mode
+
+- **A bare part reads high.** A 10-MIP test injection with no strip bonded gives a pulse
+  6 to 9.9% larger than on the 10 pF strip, and about 0.1 us earlier (stability bench,
+  every corner, schematic). The loop stays stable (phase margin 63 to 77 degrees). The
+  likely cause is the CSA's closed-loop output resistance, which adds to R1 and falls as
+  the loop gain rises with the feedback factor; no run has split it out yet. The project
+  row holds the difference within 10%, so a tester that calibrates on bare parts must
+  allow for it.
