@@ -124,4 +124,4 @@ CPU time of one ngspice run of each deck at tt, from the run folders of a whole
 A whole `signoff run` makes 84 such runs (five corners, and eight mismatch samples for
 the pulse rows and for the wake-up at tt) and took 24 CPU minutes, 3.2 minutes of wall
 time on eight cores. The whole CI job, from the tests to the pending list, took
-178 s of wall time on a clean clone.
+194 s of wall time on a clean clone.
