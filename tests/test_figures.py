@@ -75,24 +75,21 @@ def test_noise_divides_by_the_gain_per_electron(tmp_path):
     assert lines["enc_e"] == pytest.approx(1e-4 / per_electron, rel=3e-3)
 
 
-def test_startup_takes_the_slower_unit(tmp_path):
+def startup_settle(folder, tau_p, tau_n):
     t = np.linspace(0, 25e-6, 2501)
     on = np.clip(t - 1e-6, 0, None)
-    write_wave(tmp_path / "startup.dat", t, -5e-6 * (1 - np.exp(-on / 0.2e-6)),
-               -5e-6 * (1 - np.exp(-on / 0.4e-6)))
-    write_log(tmp_path / "run.log", pe_time=1e-6, fs_fall=4.0025e-6)
-    lines = dict(figures.startup(tmp_path, tmp_path / "run.log"))
-    assert lines["settle_us"] == pytest.approx(0.4 * np.log(100), rel=0.01)
+    write_wave(folder / "startup.dat", t, -5e-6 * (1 - np.exp(-on / tau_p)),
+               -5e-6 * (1 - np.exp(-on / tau_n)))
+    write_log(folder / "run.log", pe_time=1e-6, fs_fall=4.0025e-6)
+    return dict(figures.startup(folder, folder / "run.log"))["settle_us"]
+
+
+def test_startup_takes_the_slower_unit(tmp_path):
+    assert startup_settle(tmp_path, 0.2e-6, 0.4e-6) == pytest.approx(0.4 * np.log(100), rel=0.01)
 
 
 def test_startup_reads_past_the_release_when_unsettled(tmp_path):
-    t = np.linspace(0, 25e-6, 2501)
-    on = np.clip(t - 1e-6, 0, None)
-    write_wave(tmp_path / "startup.dat", t, -5e-6 * (1 - np.exp(-on / 2e-6)),
-               -5e-6 * (1 - np.exp(-on / 0.4e-6)))
-    write_log(tmp_path / "run.log", pe_time=1e-6, fs_fall=4.0025e-6)
-    lines = dict(figures.startup(tmp_path, tmp_path / "run.log"))
-    assert lines["settle_us"] == pytest.approx(2 * np.log(100), rel=0.01)
+    assert startup_settle(tmp_path, 2e-6, 0.4e-6) == pytest.approx(2 * np.log(100), rel=0.01)
 
 
 def test_power_averages_the_window(tmp_path):
