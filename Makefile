@@ -4,7 +4,7 @@ BENCH ?= chain
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all deps gmid test bench signoff clean
+.PHONY: all deps gmid test bench layout extracted plots signoff clean
 
 all: test signoff
 
@@ -19,6 +19,24 @@ gmid: $(STAMP)
 
 test: $(STAMP) gmid
 	$(PYTHON) -m pytest -q tests
+
+# DRAWN BLOCKS
+DRAWN := bs_csa bs_shaper
+
+layout: $(STAMP)
+	$(PYTHON) layout/draw.py $(DRAWN)
+
+# Magic's extraction with each device's fingers merged back into one instance, so a
+# transient evaluates each transistor once; every wiring capacitance stays
+extracted: layout
+	signoff extract $(CONFIG) $(DRAWN)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) layout/reduce.py $$cell build/extracted/$$cell.spice spice/$$cell.spice \
+	    build/extracted/$${cell}_merged.spice || exit 1; \
+	done
+
+plots: layout
+	$${PYTHON_EXE:-python3} layout/plot.py $(DRAWN)
 
 # one bench at one corner, while designing
 bench: $(STAMP)
