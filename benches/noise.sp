@@ -71,11 +71,14 @@ echo "hit_time_1 = 2e-6"
 echo "hit_charge_1 = 3.845e-15"
 
 * NOISE
-* Integrated to 100 MHz, well past the shaper OTA's unity-gain frequency.
+* Integrated to 100 MHz, well past the shaper OTA's unity-gain frequency. One summary
+* point over the sweep keeps the integrated noise of every device, listed by print all.
 save all
-noise v(shout) vq dec 20 1 100meg
-print onoise_total
+noise v(shout) vq dec 20 1 100meg 1
+print all > noise_devices.txt
 let total = onoise_total
 echo "onoise_total = $&total"
+setplot previous
+wrdata noise_spectrum.dat onoise_spectrum
 .endc
 .end

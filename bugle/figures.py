@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from bugle import measure
+from bugle import noise as bugle_noise
 from bugle.waves import MeasureError, read_scalars, read_wrdata, read_wrdata_complex
 
 PULSE_WINDOW = 6e-6
@@ -53,8 +54,25 @@ def noise(folder, log):
     wave = read_wrdata(folder / "noise.dat", ["shout"])
     height, _ = measure.pulse(wave["x"], wave["shout"], t_hit, PULSE_WINDOW)
     rms = read_scalars(log, ["onoise_total"])["onoise_total"]
-    return [("enc_e", measure.enc_electrons(rms, height, charge)),
-            ("gain_mv_fc", measure.gain_mv_fc(height, charge))]
+    lines = [("enc_e", measure.enc_electrons(rms, height, charge)),
+             ("gain_mv_fc", measure.gain_mv_fc(height, charge))]
+
+    total, devices = bugle_noise.read_totals(folder / "noise_devices.txt")
+    if abs(total / rms - 1) > 1e-5:
+        raise MeasureError("the device listing and the log disagree on onoise_total")
+    bands = bugle_noise.band_powers(*bugle_noise.read_spectrum(folder / "noise_spectrum.dat"))
+    bugle_noise.check_sum(bands, total, "bands")
+    blocks = bugle_noise.block_powers(devices)
+    bugle_noise.check_sum(blocks, total, "blocks")
+
+    def enc(power):
+        return measure.enc_electrons(np.sqrt(power), height, charge)
+
+    lines += [(f"enc_band_{name}_e", enc(bands[name])) for name in bugle_noise.BANDS]
+    lines += [(f"enc_block_{name}_e", enc(blocks[name])) for name in sorted(blocks)]
+    lines += [(f"enc_device_{name}_e", enc(value ** 2))
+              for name, value in bugle_noise.largest(devices, 5)]
+    return lines
 
 
 def wakeup(folder, log):

@@ -66,13 +66,54 @@ def test_linearity_of_a_compressed_top(tmp_path):
     assert 0.5 < lines["inl_pct"] < 2
 
 
-def test_noise_divides_by_the_gain_per_electron(tmp_path):
+def write_noise(folder, listed_total=1e-4):
+    """A 1-MIP pulse, a spectrum of 1e-4 V rms split 36:48:16 in power over the bands, and a
+    device listing of 6e-5, 8e-5 and 2e-6 V rms in bias, shaper and each other block."""
     t = np.arange(0, 10e-6, 10e-9)
-    write_wave(tmp_path / "noise.dat", t, cr_rc(t, [(2e-6, 3.845e-15)]))
-    write_log(tmp_path / "run.log", hit_time_1=2e-6, hit_charge_1=3.845e-15, onoise_total=1e-4)
+    write_wave(folder / "noise.dat", t, cr_rc(t, [(2e-6, 3.845e-15)]))
+    write_log(folder / "run.log", hit_time_1=2e-6, hit_charge_1=3.845e-15, onoise_total=listed_total)
+    f, power = [], []
+    for low, high, band in ((1, 1e4, 0.36e-8), (1e4, 1e6, 0.48e-8), (1e6, 1e8, 0.16e-8)):
+        # each band flat, with a step just above the edge below it
+        f.append(np.logspace(np.log10(low), np.log10(high), 41) * np.r_[1 + 1e-9, np.ones(40)])
+        power.append(np.full(41, band / (high - low)))
+    f, power = np.concatenate(f), np.concatenate(power)
+    np.savetxt(folder / "noise_spectrum.dat", np.column_stack([f, np.sqrt(power)]))
+    devices = {"m.xdut.xbias.xcoren1.m0": 6e-5, "m.xdut.xshaper.xout.m0": 8e-5}
+    for block in ("csa", "inject", "buffer"):
+        devices[f"m.xdut.x{block}.xa.m0"] = 2e-6
+    devices["r.xdetector.rshot"] = 2e-6
+    total = np.sqrt(sum(value ** 2 for value in devices.values()))
+    lines = [f"onoise_total = {listed_total:.10e}"]
+    lines += [f"onoise_total{'.' if name.startswith('m.') else '_'}{name} = {value:.10e}"
+              for name, value in devices.items()]
+    (folder / "noise_devices.txt").write_text("\n".join(lines) + "\n")
+    return total
+
+
+def test_noise_divides_by_the_gain_per_electron(tmp_path):
+    total = write_noise(tmp_path, listed_total=1e-4)
+    assert total == pytest.approx(1e-4, rel=2e-3)
     lines = dict(figures.noise(tmp_path, tmp_path / "run.log"))
     per_electron = GAIN * 3.845e-15 / 24000
     assert lines["enc_e"] == pytest.approx(1e-4 / per_electron, rel=3e-3)
+    assert lines["enc_band_low_e"] == pytest.approx(0.6e-4 / per_electron, rel=3e-3)
+    assert lines["enc_band_mid_e"] == pytest.approx(0.6928e-4 / per_electron, rel=3e-3)
+    assert lines["enc_band_high_e"] == pytest.approx(0.4e-4 / per_electron, rel=3e-3)
+    assert lines["enc_block_bias_e"] == pytest.approx(6e-5 / per_electron, rel=3e-3)
+    assert lines["enc_block_shaper_e"] == pytest.approx(8e-5 / per_electron, rel=3e-3)
+    assert lines["enc_block_detector_e"] == pytest.approx(2e-6 / per_electron, rel=3e-3)
+    assert lines["enc_device_shaper_out_e"] > lines["enc_device_bias_coren1_e"]
+
+
+def test_noise_that_does_not_add_up_fails(tmp_path):
+    write_noise(tmp_path, listed_total=1.1e-4)
+    with pytest.raises(MeasureError):
+        figures.noise(tmp_path, tmp_path / "run.log")
+    write_noise(tmp_path)
+    (tmp_path / "noise_devices.txt").unlink()
+    with pytest.raises(MeasureError):
+        figures.noise(tmp_path, tmp_path / "run.log")
 
 
 def startup_settle(folder, tau_p, tau_n):
