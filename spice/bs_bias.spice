@@ -24,37 +24,62 @@ xboostinv2 boost boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xboostinv2p boost boostb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, one 1 um finger
 
 * BETA MULTIPLIER
-xcorep1 gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/8 of the pbias unit, 0.625 uA, gm/ID 9.7 at L 2, pfet tt
-xcorep2 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches corep1
-xcoren1 gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.625 uA/um, gm/ID 16.5 at L 2, nfet tt
-xcoren2 gate_p gate_n degeneration vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ 8 times coren1, gm/ID 22 at L 2, nfet tt
-xdegeneration degeneration vss vss sky130_fd_pr__res_high_po w=1.41 l=613 $ 142 kOhm sets 0.625 uA
+* Four cores of 0.625 uA in parallel, every device repeated as its own instance. This
+* halves the flicker of the core. Wider single instances (nf of 4 and 32) moved the
+* current by -9% at ss_cold and +7% at ff_hot, because the corner models shift an
+* instance by its finger count.
+xcorep1_1 gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.625 uA, gm/ID 9.7 at L 2, pfet tt
+xcorep1_2 gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.625 uA, gm/ID 9.7 at L 2, pfet tt
+xcorep1_3 gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.625 uA, gm/ID 9.7 at L 2, pfet tt
+xcorep1_4 gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.625 uA, gm/ID 9.7 at L 2, pfet tt
+xcorep2_1 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches corep1
+xcorep2_2 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches corep1
+xcorep2_3 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches corep1
+xcorep2_4 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches corep1
+xcoren1_1 gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.625 uA/um, gm/ID 16.5 at L 2, nfet tt
+xcoren1_2 gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.625 uA/um, gm/ID 16.5 at L 2, nfet tt
+xcoren1_3 gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.625 uA/um, gm/ID 16.5 at L 2, nfet tt
+xcoren1_4 gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.625 uA/um, gm/ID 16.5 at L 2, nfet tt
+xcoren2_1 gate_p gate_n degeneration vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ 8 times coren1, gm/ID 22 at L 2, nfet tt
+xcoren2_2 gate_p gate_n degeneration vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ 8 times coren1, gm/ID 22 at L 2, nfet tt
+xcoren2_3 gate_p gate_n degeneration vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ 8 times coren1, gm/ID 22 at L 2, nfet tt
+xcoren2_4 gate_p gate_n degeneration vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ 8 times coren1, gm/ID 22 at L 2, nfet tt
+xdegeneration_1 degeneration vss vss sky130_fd_pr__res_high_po w=1.41 l=613 $ 142 kOhm each, 2.5 uA in all
+xdegeneration_2 degeneration vss vss sky130_fd_pr__res_high_po w=1.41 l=613 $ 142 kOhm each, 2.5 uA in all
+xdegeneration_3 degeneration vss vss sky130_fd_pr__res_high_po w=1.41 l=613 $ 142 kOhm each, 2.5 uA in all
+xdegeneration_4 degeneration vss vss sky130_fd_pr__res_high_po w=1.41 l=613 $ 142 kOhm each, 2.5 uA in all
 
 * START-UP
 * The bleed holds start low whenever the core is off, also in an operating point
 * with PE high, so the core cannot rest at zero current. It draws 0.1 uA.
 xstartenable start_supply peb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xstart gate_n start start_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, kick ends as start rises
-xstartsense start gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as corep2, outpulls the bleed sixfold
+xstartsense start gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short copy of corep2, outpulls the bleed sixfold
 xstartreset start peb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xstartbleed1 start diode_sh bleed vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longest channel, 0.1 uA with startbleed2
 xstartbleed2 bleed diode_sh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as startbleed1
 
 * OUTPUT BRANCHES
-xsourcen drive_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ pbias unit, 8 times corep2, 5 uA
-xdioden drive_n drive_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ nbias unit, gm/ID 9.8 at L 2, nfet tt
-xsinkp drive_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ 8 times coren1, 5 uA, drain near the 0.66 V of coren1
-xdiodep drive_p drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ pbias unit, gm/ID 9.7 at L 2, pfet tt
+* Each diode is two units at 10 uA, which halves its flicker power and its output
+* resistance, so the filter capacitors can be twice as large for the same settling in FS.
+xsourcen_1 drive_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ pbias unit, 8 times one corep2, 5 uA
+xsourcen_2 drive_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ as sourcen_1
+xdioden_1 drive_n drive_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ nbias unit, gm/ID 9.8 at L 2, nfet tt
+xdioden_2 drive_n drive_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ as dioden_1
+xsinkp_1 drive_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ 8 times one coren1, 5 uA, drain near the 0.66 V of coren1
+xsinkp_2 drive_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ as sinkp_1
+xdiodep_1 drive_p drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ pbias unit, gm/ID 9.7 at L 2, pfet tt
+xdiodep_2 drive_p drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ as diodep_1
 
 * BOOST BRANCHES
-* During boost the output branches run at four times their current, so the load
-* gates slew in a few hundred ns. The copies are switched at their gates, where no
+* During boost the output branches run at two and a half times their current, so the
+* load gates slew in a few hundred ns. The copies are switched at their gates, where no
 * current flows, and drive_p and drive_n keep their voltage. Boost ends about 1.4 us
 * before FS falls, so the held values never depend on the mismatch of the copies.
-xboostsourcen drive_n boost_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 $ three copies of sourcen
-xboostdioden drive_n boost_drive_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ three copies of dioden
-xboostsinkp drive_p boost_gate_n vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 $ three copies of sinkp
-xboostdiodep drive_p boost_drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 $ three copies of diodep
+xboostsourcen drive_n boost_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 $ three copies of one sourcen
+xboostdioden drive_n boost_drive_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ three copies of one dioden
+xboostsinkp drive_p boost_gate_n vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 $ three copies of one sinkp
+xboostdiodep drive_p boost_drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 $ three copies of one diodep
 xlinkgatepn gate_p boost boost_gate_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xlinkgatepp gate_p boostb boost_gate_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xparkgatep boost_gate_p boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the links open first
@@ -67,7 +92,7 @@ xlinkdriven drive_n boost boost_drive_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xparkdriven boost_drive_n boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the links open first
 
 * PBIAS FILTER
-* About 10 MOhm against the load gates gives 3 kHz. That is 31000 squares of
+* About 10 MOhm against capp and the load gates gives 1.5 kHz. That is 31000 squares of
 * res_high_po, so the resistor is a chain of NMOS in triode with their gates at vdd.
 * Each device sits in an isolated p-well (deep n-well) tied to drive_p. Its junctions
 * then carry no bias, and their leakage cannot shift pbias. Every fourth node is driven
@@ -115,12 +140,13 @@ xcombp20 drive_p fs pfilter20 drive_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xcombp24 drive_p fs pfilter24 drive_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombp28 drive_p fs pfilter28 drive_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombp32 drive_p fs pfilter32 drive_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xbypassp drive_p fs pbias drive_p sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1 kOhm against 21 kOhm of diodep
+xbypassp drive_p fs pbias drive_p sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1 kOhm against 10 kOhm of the diodep pair
 * pbias has no pull-up of its own, because the off current of a short PMOS (0.7 nA at
 * ff_hot) moved it by 7 mV through the filter. bypasspp ties it to drive_p while PE is
 * low.
 xbypasspp drive_p fsb pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xdummyp pbias fsb pbias drive_p sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ cancels bypassp and the combs, sized in simulation
+xcapp pbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF beside 5 pF of load gates; a PMOS gate here is barely inverted
 
 * NBIAS FILTER
 * Built as the pbias filter, with the wells tied to drive_n.
@@ -161,9 +187,11 @@ xcombn16 drive_n fs nfilter16 drive_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xcombn20 drive_n fs nfilter20 drive_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombn24 drive_n fs nfilter24 drive_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombn28 drive_n fs nfilter28 drive_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xbypassn drive_n fs nbias drive_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few kOhm against 21 kOhm of dioden
+xbypassn drive_n fs nbias drive_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few kOhm against 10 kOhm of the dioden pair
 xdummyn nbias fsb nbias drive_n sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ cancels bypassn and the combs, sized in simulation
-xcapn vss nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 nf=18 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ MOS capacitor, 3.1 pF, 2.9 kHz with the chain
+xcapn_1 vss nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 nf=18 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ MOS capacitor, 3.1 pF
+xcapn_2 vss nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 nf=18 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ as capn_1
+xcapn_3 vss nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 nf=18 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ as capn_1, 1 kHz with the chain
 
 * REFERENCE DIVIDER
 * The branch into diodesh lowers the supply sensitivity of both taps, because the
