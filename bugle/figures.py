@@ -117,6 +117,31 @@ def wakeup(folder, log):
     return lines
 
 
+def baseline(folder, log):
+    fixed = read_scalars(log, ["pe_time", "fs_fall", "shout_final", "vref_sh_final",
+                               "vref_csa_final"])
+    quiet = read_wrdata(folder / "baseline_quiet.dat", ["shout", "vref_sh", "vref_csa"])
+    release = quiet["x"] >= fixed["fs_fall"]
+    if not np.any(release):
+        raise MeasureError("the quiet run ends before FS falls")
+    at_release = int(np.argmax(release))
+    settle = measure.baseline_settle(quiet["x"], quiet["shout"], fixed["shout_final"],
+                                     fixed["pe_time"], 1e-3)
+    lines = []
+    if settle is None:
+        # still off at the end of the run: the figure is the end of the run, and it says so
+        lines.append(("baseline_settled", 0))
+        settle = quiet["x"][-1] - fixed["pe_time"]
+    lines.append(("baseline_settle_us", settle * 1e6))
+    lines.append(("late_baseline_error_mv",
+                  abs(quiet["shout"][-1] - fixed["shout_final"]) * 1e3))
+    lines.append(("vref_sh_error_mv",
+                  abs(quiet["vref_sh"][at_release] - fixed["vref_sh_final"]) * 1e3))
+    lines.append(("vref_csa_error_mv",
+                  abs(quiet["vref_csa"][at_release] - fixed["vref_csa_final"]) * 1e3))
+    return lines
+
+
 def startup(folder, log):
     times = read_scalars(log, ["pe_time", "fs_fall"])
     wave = read_wrdata(folder / "startup.dat", ["unit_p", "unit_n"])
@@ -203,7 +228,7 @@ def no_strip(folder, log):
 
 
 # benches whose deck picks TS from the tester's reading
-PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "inject", "stability"}
+PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "baseline", "inject", "stability"}
 
 
 def check_pick(log):
@@ -214,8 +239,8 @@ def check_pick(log):
 
 
 BENCHES = {name: globals()[name] for name in
-           ("chain", "pulse", "linearity", "noise", "wakeup", "startup", "inject", "power",
-            "stability")}
+           ("chain", "pulse", "linearity", "noise", "wakeup", "baseline", "startup", "inject",
+            "power", "stability")}
 
 
 def main(argv=None):
