@@ -61,7 +61,7 @@ xstartbleed2 bleed diode_sh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.121
 
 * OUTPUT BRANCHES
 * Each diode is two units at 10 uA, which halves its flicker power and its output
-* resistance, so the filter capacitors can be twice as large for the same settling in FS.
+* resistance.
 xsourcen_1 drive_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ pbias unit, 8 times one corep2, 5 uA
 xsourcen_2 drive_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ as sourcen_1
 xdioden_1 drive_n drive_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ nbias unit, gm/ID 9.8 at L 2, nfet tt
@@ -92,7 +92,7 @@ xlinkdriven drive_n boost boost_drive_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xparkdriven boost_drive_n boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the links open first
 
 * PBIAS FILTER
-* About 10 MOhm against capp and the load gates gives 1.5 kHz. That is 31000 squares of
+* About 10 MOhm against the load gates gives 3 kHz. That is 31000 squares of
 * res_high_po, so the resistor is a chain of NMOS in triode with their gates at vdd.
 * Each device sits in an isolated p-well (deep n-well) tied to drive_p. Its junctions
 * then carry no bias, and their leakage cannot shift pbias. Every fourth node is driven
@@ -146,7 +146,6 @@ xbypassp drive_p fs pbias drive_p sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 * low.
 xbypasspp drive_p fsb pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xdummyp pbias fsb pbias drive_p sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ cancels bypassp and the combs, sized in simulation
-xcapp pbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF beside 5 pF of load gates; a PMOS gate here is barely inverted
 
 * NBIAS FILTER
 * Built as the pbias filter, with the wells tied to drive_n.
@@ -189,9 +188,7 @@ xcombn24 drive_n fs nfilter24 drive_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xcombn28 drive_n fs nfilter28 drive_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xbypassn drive_n fs nbias drive_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few kOhm against 10 kOhm of the dioden pair
 xdummyn nbias fsb nbias drive_n sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ cancels bypassn and the combs, sized in simulation
-xcapn_1 vss nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 nf=18 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ MOS capacitor, 3.1 pF
-xcapn_2 vss nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 nf=18 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ as capn_1
-xcapn_3 vss nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 nf=18 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ as capn_1, 1 kHz with the chain
+xcapn vss nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 nf=18 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ MOS capacitor, 3.1 pF, 2.9 kHz with the chain
 
 * REFERENCE DIVIDER
 * The branch into diodesh lowers the supply sensitivity of both taps, because the
