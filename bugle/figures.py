@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from bugle import measure
+from bugle import noise as bugle_noise
 from bugle.waves import MeasureError, read_scalars, read_wrdata, read_wrdata_complex
 
 PULSE_WINDOW = 6e-6
@@ -53,8 +54,25 @@ def noise(folder, log):
     wave = read_wrdata(folder / "noise.dat", ["shout"])
     height, _ = measure.pulse(wave["x"], wave["shout"], t_hit, PULSE_WINDOW)
     rms = read_scalars(log, ["onoise_total"])["onoise_total"]
-    return [("enc_e", measure.enc_electrons(rms, height, charge)),
-            ("gain_mv_fc", measure.gain_mv_fc(height, charge))]
+    lines = [("enc_e", measure.enc_electrons(rms, height, charge)),
+             ("gain_mv_fc", measure.gain_mv_fc(height, charge))]
+
+    total, devices = bugle_noise.read_totals(folder / "noise_devices.txt")
+    if abs(total / rms - 1) > 1e-5:
+        raise MeasureError("the device listing and the log disagree on onoise_total")
+    bands = bugle_noise.band_powers(*bugle_noise.read_spectrum(folder / "noise_spectrum.dat"))
+    bugle_noise.check_sum(bands, total, "bands")
+    blocks = bugle_noise.block_powers(devices)
+    bugle_noise.check_sum(blocks, total, "blocks")
+
+    def enc(power):
+        return measure.enc_electrons(np.sqrt(power), height, charge)
+
+    lines += [(f"enc_band_{name}_e", enc(bands[name])) for name in bugle_noise.BANDS]
+    lines += [(f"enc_block_{name}_e", enc(blocks[name])) for name in sorted(blocks)]
+    lines += [(f"enc_device_{name}_e", enc(value ** 2))
+              for name, value in bugle_noise.largest(devices, 5)]
+    return lines
 
 
 def wakeup(folder, log):
@@ -92,6 +110,31 @@ def wakeup(folder, log):
     lines.append(("baseline_settle_us", base * 1e6))
     lines.append(("gain_settle_us", gain * 1e6))
     lines.append(("worst_late_gain_error_pct", float(np.max(np.abs(np.array(ratios[-3:]) - 1))) * 100))
+    lines.append(("vref_sh_error_mv",
+                  abs(quiet["vref_sh"][at_release] - fixed["vref_sh_final"]) * 1e3))
+    lines.append(("vref_csa_error_mv",
+                  abs(quiet["vref_csa"][at_release] - fixed["vref_csa_final"]) * 1e3))
+    return lines
+
+
+def baseline(folder, log):
+    fixed = read_scalars(log, ["pe_time", "fs_fall", "shout_final", "vref_sh_final",
+                               "vref_csa_final"])
+    quiet = read_wrdata(folder / "baseline_quiet.dat", ["shout", "vref_sh", "vref_csa"])
+    release = quiet["x"] >= fixed["fs_fall"]
+    if not np.any(release):
+        raise MeasureError("the quiet run ends before FS falls")
+    at_release = int(np.argmax(release))
+    settle = measure.baseline_settle(quiet["x"], quiet["shout"], fixed["shout_final"],
+                                     fixed["pe_time"], 1e-3)
+    lines = []
+    if settle is None:
+        # still off at the end of the run: the figure is the end of the run, and it says so
+        lines.append(("baseline_settled", 0))
+        settle = quiet["x"][-1] - fixed["pe_time"]
+    lines.append(("baseline_settle_us", settle * 1e6))
+    lines.append(("late_baseline_error_mv",
+                  abs(quiet["shout"][-1] - fixed["shout_final"]) * 1e3))
     lines.append(("vref_sh_error_mv",
                   abs(quiet["vref_sh"][at_release] - fixed["vref_sh_final"]) * 1e3))
     lines.append(("vref_csa_error_mv",
@@ -185,7 +228,7 @@ def no_strip(folder, log):
 
 
 # benches whose deck picks TS from the tester's reading
-PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "inject", "stability"}
+PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "baseline", "inject", "stability"}
 
 
 def check_pick(log):
@@ -196,8 +239,8 @@ def check_pick(log):
 
 
 BENCHES = {name: globals()[name] for name in
-           ("chain", "pulse", "linearity", "noise", "wakeup", "startup", "inject", "power",
-            "stability")}
+           ("chain", "pulse", "linearity", "noise", "wakeup", "baseline", "startup", "inject",
+            "power", "stability")}
 
 
 def main(argv=None):
