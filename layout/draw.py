@@ -680,15 +680,28 @@ def pack(items, max_row=MAX_ROW):
     return rows
 
 
+# Longer resistors are drawn as equal segments in series, one a row; each extra head
+# adds about 0.2 to 0.7 kOhm, which the extracted netlist carries.
+RES_MAX = 120.0
+
+
 def resistor_rows(devices, max_row=MAX_ROW):
     """Resistors sorted by length, filled end to end into rows."""
-    rows, row, used = [], [], 0.0
+    pieces = []
     for device in sorted(devices, key=lambda d: (-d.length, d.name)):
-        step = device.length + 2 * HEAD + 0.6 + RES_GAP
+        count = max(1, math.ceil(device.length / RES_MAX - 1e-9))
+        step = snap(device.length / count)
+        lengths = [step] * (count - 1) + [snap(device.length - step * (count - 1))]
+        nets = [device.nets[0]] + [f"{device.name}_{k}" for k in range(1, count)] + [device.nets[1]]
+        for k, length in enumerate(lengths):
+            pieces.append((nets[k], nets[k + 1], device.width, length))
+    rows, row, used = [], [], 0.0
+    for piece in pieces:
+        step = piece[3] + 2 * HEAD + 0.6 + RES_GAP
         if row and used + step > max_row:
             rows.append(row)
             row, used = [], 0.0
-        row.append((device.nets[0], device.nets[1], device.width, device.length))
+        row.append(piece)
         used += step
     if row:
         rows.append(row)
