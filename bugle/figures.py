@@ -184,6 +184,23 @@ def no_strip(folder, log):
             ("no_strip_signed_pct", (ratio - 1) * 100)]
 
 
+def imbalance(folder, log):
+    values = read_scalars(log, ["shout_v", "mirror_in_v", "replica_drop_v", "replica_current_a",
+                                "demagnification"])
+    if not np.all(np.isfinite(list(values.values()))):
+        raise MeasureError("the imbalance bench printed values that are not numbers")
+    if values["replica_drop_v"] <= 0 or values["replica_current_a"] <= 0:
+        raise MeasureError("the Rp replica must carry current in the direction of its drop")
+    if values["demagnification"] < 1:
+        raise MeasureError(f"a demagnification of {values['demagnification']:g} is not a ratio")
+    rp = values["replica_drop_v"] / values["replica_current_a"]
+    # at DC C1 blocks, so the loop sets SHOUT where the Rp current, divided by the output
+    # mirror, takes up the current that the standing currents leave at X
+    left = (values["mirror_in_v"] - values["shout_v"]) / (values["demagnification"] * rp)
+    return [("x_imbalance_na", left * 1e9), ("rp_kohm", rp * 1e-3),
+            ("baseline_offset_mv", (values["shout_v"] - values["mirror_in_v"]) * 1e3)]
+
+
 # benches whose deck picks TS from the tester's reading
 PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "inject", "stability"}
 
@@ -197,7 +214,7 @@ def check_pick(log):
 
 BENCHES = {name: globals()[name] for name in
            ("chain", "pulse", "linearity", "noise", "wakeup", "startup", "inject", "power",
-            "stability")}
+            "stability", "imbalance")}
 
 
 def main(argv=None):

@@ -19,7 +19,7 @@ xfs_r1 csa_out fs r1_tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=
 
 * FEEDBACK
 xc2 x shout sky130_fd_pr__cap_mim_m3_1 w=60.8 l=60.8  $ C2 7.4 pF, sets the gain C1/C2 so the chain lands near 1.18 mV/fC
-xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=235.3  $ Rp 54.6 kOhm, R2 is 4 times Rp, R2 C2 as before
+xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=156.5  $ Rp 36.4 kOhm, R2 is 6 times Rp, 218 kOhm
 
 * PEAKING TIME SELECT
 * A third more C1 and C2 is switched in at X, which holds still at vref_sh, so the
@@ -37,21 +37,22 @@ xts_c2_off_n c2_ts ts_b shout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xts_c2_off_p c2_ts ts shout vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ carries no signal
 
 * OTA
-xpair_x fold x tail vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=48 ad=13.92 as=13.92 pd=123.84 ps=123.84  $ gm/ID 20 at L 2, nfet tt, 10 uA
-xpair_ref stage1 vref_sh tail vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=48 ad=13.92 as=13.92 pd=123.84 ps=123.84  $ gm/ID 20 at L 2, nfet tt
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 4 nbias units
-xload_diode fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 10 at L 2, pfet tt
-xload stage1 fold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 10 at L 2, pfet tt
-xdrive shout stage1 drive_top vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=48 ad=13.92 as=13.92 pd=123.84 ps=123.84  $ 3 loads, matches the sink
+xpair_x fold x tail vss sky130_fd_pr__nfet_01v8 w=96 l=3 nf=96 ad=27.84 as=27.84 pd=247.68 ps=247.68  $ gm/ID 20 at L 3, nfet tt, 14.4 uA; 288 um2 for flicker
+xpair_ref stage1 vref_sh tail vss sky130_fd_pr__nfet_01v8 w=96 l=3 nf=96 ad=27.84 as=27.84 pd=247.68 ps=247.68  $ as pair_x
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ 6 nbias units, 29 uA
+xload_diode fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ gm/ID 10 at L 2, pfet tt; no room for degeneration above fold
+xload stage1 fold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ gm/ID 10 at L 2, pfet tt
+xdrive shout stage1 drive_top vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=72 ad=20.88 as=20.88 pd=185.76 ps=185.76  $ 3 loads, 37 uA at the balance of stage1
 xdrive_run drive_top fs vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ off during FS, 4 mV at 30 uA
 * The sink is steered to vdd during FS rather than cut off, so its channel charge
 * never moves and nbias sees no step when FS falls.
-xsink sink_drain nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ 6 nbias units, the class-A sink
+xsink sink_drain nbias sink_foot vss sky130_fd_pr__nfet_01v8 w=52 l=2 nf=52 ad=15.08 as=15.08 pd=134.16 ps=134.16  $ class-A sink, 37 uA for Rp and the load at 100 MIPs
+xsink_r sink_foot vss vss sky130_fd_pr__res_high_po w=2.85 l=20  $ 2.4 kOhm, 90 mV, halves the sink's noise current
 xsink_run_n sink_drain fs_b shout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ SHOUT sits near the dead band, so a wide gate
 xsink_run_p sink_drain fs shout vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ twice the NMOS half
 xsink_idle sink_drain fs vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ takes the sink current during FS
-xrz stage1 comp vss sky130_fd_pr__res_high_po w=0.35 l=5  $ 5.9 kOhm, moves the zero left
-xcc comp shout sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5  $ 12 pF, sets the OTA's noise bandwidth
+xrz stage1 comp vss sky130_fd_pr__res_high_po w=0.35 l=1.7  $ 2 kOhm, moves the zero left; its noise reaches SHOUT above the loop bandwidth
+xcc comp shout sky130_fd_pr__cap_mim_m3_1 w=89.5 l=89.5  $ 16 pF, sets the OTA's noise bandwidth
 xcl shout vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2  $ 8 pF, holds the output stage's noise
 
 * FAST SETTLE
@@ -71,59 +72,68 @@ xfs_rp_p fs_rp fs_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.3
 
 * DEMAGNIFIER
 * A flipped voltage follower holds mirror_in, the baseline, at the source-gate voltage
-* of the common-gate stage. The follower source carries the standing current less the
-* Rp current, and its copy, divided by the output mirror, reaches X.
+* of the common-gate stage. mirror_in takes the common-gate current from the follower
+* and from the add source, so the follower carries only 0.35 uA less the Rp current,
+* and a copy of it, divided by six, reaches X. R2 is 6 Rp.
 * The common-gate stage takes its gate from pe_b, which is vss while PE is high, so
 * that it cannot conduct from the held-up follow node while PE is low.
-xcommon_gate follow pe_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ gm/ID 10 at L 2, pfet tt, body effect lifts the baseline, 1.25 uA
-xfollow mirror_in follow vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ gm/ID 14 at L 2, pfet tt, 1.25 uA, up to 17 uA
-xfollow_sink follow sink_ref follow_foot vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ same as sink_ref
-xfollow_sink_r follow_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ same as sink_ref
-xcopy out_diode follow vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ same as the follower source
-xout_diode0 out_diode out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 4 units of xout, gm/ID 12 at L 16, nfet tt
-xout_diode1 out_diode out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ unit of xout
-xout_diode2 out_diode out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ unit of xout
-xout_diode3 out_diode out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ unit of xout
-xout x out_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 1/4 of out_diode, the demagnification
-xcancel x ref_p cancel_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/32 of ref_p, cancels the standing current of xout
-xcancel_r1 cancel_foot2 cancel_foot1 vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ four units long, in series
-xcancel_r2 cancel_foot3 cancel_foot2 vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ four units long, in series
-xcancel_r3 cancel_foot4 cancel_foot3 vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ four units long, in series
-xcancel_r4 vdd cancel_foot4 vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ four units long, in series
+xcommon_gate follow pe_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ gm/ID 15 at 0.93 uA, pfet tt; 48 um2 for flicker, since its noise is the baseline's
+xfollow mirror_in follow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 0.35 uA standing, 15 uA at 100 MIPs; follow stays 0.1 V below mirror_in at ff_hot
+xcopy out_diode follow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ as the follower
+* The output mirror runs at 60 nA a unit at rest and 2.5 uA at 100 MIPs. Its poly keeps
+* the ratio at the top, and the units stay small for speed at 1 MIP.
+xout_diode0 out_diode out_diode od_foot0 vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ 6 units of out, gm/ID 23 at rest, nfet tt
+xout_diode1 out_diode out_diode od_foot1 vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xout_diode2 out_diode out_diode od_foot2 vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xout_diode3 out_diode out_diode od_foot3 vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xout_diode4 out_diode out_diode od_foot4 vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xout_diode5 out_diode out_diode od_foot5 vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xout x out_diode out_foot vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ 1/6 of out_diode, the demagnification
+xod_r0 od_foot0 vss vss sky130_fd_pr__res_high_po w=0.35 l=70  $ 71 kOhm, 0.18 V at 2.5 uA
+xod_r1 od_foot1 vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+xod_r2 od_foot2 vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+xod_r3 od_foot3 vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+xod_r4 od_foot4 vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+xod_r5 od_foot5 vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+xout_r out_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 
-* REFERENCES
-* pbias is left unconnected. Every current here derives from nbias, so the standing
-* currents of the demagnifier cancel without relying on the match of the two bias outputs.
-xref_feed ref_p nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ 2 nbias units, more than one to dilute their flicker
-* Ratioed devices here are repeated units of the device they are compared with: the
-* kit's corner models move one instance of many fingers by 2 to 3% against one finger,
-* and the standing currents must cancel at X within a few nA.
-xref_p0 ref_p ref_p ref_p_foot vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ 32 units of xcancel, gm/ID 12 at L 2, pfet tt, 10 uA
-xref_p1 ref_p ref_p ref_p_foot vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ 8 units
-xref_p2 ref_p ref_p ref_p_foot vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ 8 units
-xref_p3 ref_p ref_p ref_p_foot vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ 8 units
-xref_p_r1 vdd ref_p_foot vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, 40 kOhm, in parallel
-xref_p_r2 vdd ref_p_foot vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, 40 kOhm, in parallel
-xsink_feed0 sink_ref ref_p sink_feed_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 units, 1/8 of ref_p, 1.25 uA
-xsink_feed1 sink_ref ref_p sink_feed_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xsink_feed2 sink_ref ref_p sink_feed_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xsink_feed3 sink_ref ref_p sink_feed_foot1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-xsink_feed_r1 sink_feed_foot2 sink_feed_foot1 vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, in series
-xsink_feed_r2 sink_feed_foot3 sink_feed_foot2 vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, in series
-xsink_feed_r3 sink_feed_foot4 sink_feed_foot3 vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, in series
-xsink_feed_r4 vdd sink_feed_foot4 vss sky130_fd_pr__res_high_po w=0.35 l=39.4  $ unit, in series
-xsink_ref sink_ref sink_ref sink_ref_foot vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ gm/ID 9 at L 8, nfet tt
-xsink_ref_r sink_ref_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=158.3  $ 160 kOhm, 0.2 V
+* STANDING CURRENTS
+* Every standing current is a poly-degenerated unit on nbias, 0.19 uA at 0.18 V, so the
+* common-gate current carries nbias noise divided by gm R (about 4) and the devices'
+* own noise as that of their poly. Five units bias the follower and three feed the add
+* source, so nbias noise leaves the same current at X through the follower path (two
+* units over six) as through the cancelling source (three units over nine), and cancels.
+xfvf_sink0 follow nbias fvf_foot0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ unit, gm/ID 22 at L 4, nfet tt
+xfvf_sink1 follow nbias fvf_foot1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xfvf_sink2 follow nbias fvf_foot2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xfvf_sink3 follow nbias fvf_foot3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xfvf_sink4 follow nbias fvf_foot4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xfvf_r0 fvf_foot0 vss vss sky130_fd_pr__res_high_po w=0.35 l=977  $ 0.97 MOhm
+xfvf_r1 fvf_foot1 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
+xfvf_r2 fvf_foot2 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
+xfvf_r3 fvf_foot3 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
+xfvf_r4 fvf_foot4 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
+xadd_sink0 add_gate nbias add_foot0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xadd_sink1 add_gate nbias add_foot1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xadd_sink2 add_gate nbias add_foot2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xadd_r0 add_foot0 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
+xadd_r1 add_foot1 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
+xadd_r2 add_foot2 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
+xadd_diode add_gate add_gate add_diode_top vdd sky130_fd_pr__pfet_01v8 w=27 l=2 nf=27 ad=7.83 as=7.83 pd=69.66 ps=69.66  $ gm/ID 17 at L 2, pfet tt, 0.56 uA
+xadd_diode_r vdd add_diode_top vss sky130_fd_pr__res_high_po w=0.35 l=142  $ 0.14 MOhm, 80 mV, as much as mirror_in leaves at ss_cold
+xadd mirror_in add_gate add_top vdd sky130_fd_pr__pfet_01v8 w=27 l=2 nf=27 ad=7.83 as=7.83 pd=69.66 ps=69.66  $ as add_diode
+xadd_r vdd add_top vss sky130_fd_pr__res_high_po w=0.35 l=142  $ as add_diode_r
+xcancel x add_gate cancel_top vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74  $ 1/9 of add_diode, 62 nA, cancels the standing current of out
+xcancel_r vdd cancel_top vss sky130_fd_pr__res_high_po w=0.35 l=1280  $ 9 times add_diode_r
 
 * POWER DOWN
 xoff_shout shout pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tie
 xoff_tail tail pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_out_diode out_diode pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
-xoff_sink_ref sink_ref pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_add_gate add_gate pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_stage1 stage1 pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_fold fold pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_follow follow pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
-xoff_ref_p ref_p pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_drive_top drive_top pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 
 * WIRE LOADS
@@ -137,12 +147,30 @@ cwire_stage1 stage1 vss 5f
 cwire_fold fold vss 4f
 cwire_tail tail vss 3f
 cwire_comp comp vss 3f
-cwire_ref_p ref_p vss 4f
-cwire_sink_ref sink_ref vss 3f
+cwire_add_gate add_gate vss 4f
 cwire_drive_top drive_top vss 3f
 cwire_sink_drain sink_drain vss 4f
 cwire_fs_rp fs_rp vss 2f
 cwire_c1_ts c1_ts vss 6f
 cwire_c2_ts c2_ts vss 4f
 cwire_boost boost vss 2f
+cwire_sink_foot sink_foot vss 2f
+cwire_add_diode_top add_diode_top vss 2f
+cwire_add_top add_top vss 2f
+cwire_cancel_top cancel_top vss 2f
+cwire_out_foot out_foot vss 2f
+cwire_od_foot0 od_foot0 vss 1f
+cwire_od_foot1 od_foot1 vss 1f
+cwire_od_foot2 od_foot2 vss 1f
+cwire_od_foot3 od_foot3 vss 1f
+cwire_od_foot4 od_foot4 vss 1f
+cwire_od_foot5 od_foot5 vss 1f
+cwire_fvf_foot0 fvf_foot0 vss 1f
+cwire_fvf_foot1 fvf_foot1 vss 1f
+cwire_fvf_foot2 fvf_foot2 vss 1f
+cwire_fvf_foot3 fvf_foot3 vss 1f
+cwire_fvf_foot4 fvf_foot4 vss 1f
+cwire_add_foot0 add_foot0 vss 1f
+cwire_add_foot1 add_foot1 vss 1f
+cwire_add_foot2 add_foot2 vss 1f
 .ends bs_shaper
