@@ -51,7 +51,7 @@ xsink_r sink_foot vss vss sky130_fd_pr__res_high_po w=2.85 l=20  $ 2.4 kOhm, 90 
 xsink_run_n sink_drain fs_b shout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ SHOUT sits near the dead band, so a wide gate
 xsink_run_p sink_drain fs shout vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ twice the NMOS half
 xsink_idle sink_drain fs vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ takes the sink current during FS
-xrz stage1 comp vss sky130_fd_pr__res_high_po w=0.35 l=1.7  $ 2 kOhm, moves the zero left; its noise reaches SHOUT above the loop bandwidth
+xrz stage1 comp vss sky130_fd_pr__res_high_po w=0.35 l=3.4  $ 4 kOhm, moves the zero left, 56 deg at ff_hot
 xcc comp shout sky130_fd_pr__cap_mim_m3_1 w=89.5 l=89.5  $ 16 pF, sets the OTA's noise bandwidth
 xcl shout vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2  $ 8 pF, holds the output stage's noise
 
@@ -73,14 +73,14 @@ xfs_rp_p fs_rp fs_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.3
 * DEMAGNIFIER
 * A flipped voltage follower holds mirror_in, the baseline, at the source-gate voltage
 * of the common-gate stage. mirror_in takes the common-gate current from the follower
-* and from the add source, so the follower carries only 0.35 uA less the Rp current,
+* and from the add source, so the follower carries only 0.53 uA less the Rp current,
 * and a copy of it, divided by six, reaches X. R2 is 6 Rp.
 * The common-gate stage takes its gate from pe_b, which is vss while PE is high, so
 * that it cannot conduct from the held-up follow node while PE is low.
-xcommon_gate follow pe_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ gm/ID 15 at 0.93 uA, pfet tt; 48 um2 for flicker, since its noise is the baseline's
-xfollow mirror_in follow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 0.35 uA standing, 15 uA at 100 MIPs; follow stays 0.1 V below mirror_in at ff_hot
-xcopy out_diode follow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ as the follower
-* The output mirror runs at 60 nA a unit at rest and 2.5 uA at 100 MIPs. Its poly keeps
+xcommon_gate follow pe_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ gm/ID 12 at 0.93 uA, pfet tt; 24 um2 for flicker, since its noise is the baseline's; narrow enough to stay saturated at ff_hot
+xfollow mirror_in follow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 0.53 uA standing, 15 uA at 100 MIPs; long, so follow sits 0.23 V below mirror_in at ff_hot
+xcopy out_diode follow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ as the follower
+* The output mirror runs at 90 nA a unit at rest and 2.5 uA at 100 MIPs. Its poly keeps
 * the ratio at the top, and the units stay small for speed at 1 MIP.
 xout_diode0 out_diode out_diode od_foot0 vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ 6 units of out, gm/ID 23 at rest, nfet tt
 xout_diode1 out_diode out_diode od_foot1 vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
@@ -100,9 +100,9 @@ xout_r out_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 * STANDING CURRENTS
 * Every standing current is a poly-degenerated unit on nbias, 0.19 uA at 0.18 V, so the
 * common-gate current carries nbias noise divided by gm R (about 4) and the devices'
-* own noise as that of their poly. Five units bias the follower and three feed the add
-* source, so nbias noise leaves the same current at X through the follower path (two
-* units over six) as through the cancelling source (three units over nine), and cancels.
+* own noise as that of their poly. Five units bias the common gate and two feed the add
+* source, so nbias noise leaves the same current at X through the follower path (three
+* units over six) as through the cancelling source (two units over four), and cancels.
 xfvf_sink0 follow nbias fvf_foot0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ unit, gm/ID 22 at L 4, nfet tt
 xfvf_sink1 follow nbias fvf_foot1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 xfvf_sink2 follow nbias fvf_foot2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
@@ -115,16 +115,14 @@ xfvf_r3 fvf_foot3 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
 xfvf_r4 fvf_foot4 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
 xadd_sink0 add_gate nbias add_foot0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 xadd_sink1 add_gate nbias add_foot1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-xadd_sink2 add_gate nbias add_foot2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 xadd_r0 add_foot0 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
 xadd_r1 add_foot1 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
-xadd_r2 add_foot2 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
-xadd_diode add_gate add_gate add_diode_top vdd sky130_fd_pr__pfet_01v8 w=27 l=2 nf=27 ad=7.83 as=7.83 pd=69.66 ps=69.66  $ gm/ID 17 at L 2, pfet tt, 0.56 uA
-xadd_diode_r vdd add_diode_top vss sky130_fd_pr__res_high_po w=0.35 l=142  $ 0.14 MOhm, 80 mV, as much as mirror_in leaves at ss_cold
-xadd mirror_in add_gate add_top vdd sky130_fd_pr__pfet_01v8 w=27 l=2 nf=27 ad=7.83 as=7.83 pd=69.66 ps=69.66  $ as add_diode
-xadd_r vdd add_top vss sky130_fd_pr__res_high_po w=0.35 l=142  $ as add_diode_r
-xcancel x add_gate cancel_top vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74  $ 1/9 of add_diode, 62 nA, cancels the standing current of out
-xcancel_r vdd cancel_top vss sky130_fd_pr__res_high_po w=0.35 l=1280  $ 9 times add_diode_r
+xadd_diode add_gate add_gate add_diode_top vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ gm/ID 17 at L 2, pfet tt, 0.37 uA
+xadd_diode_r vdd add_diode_top vss sky130_fd_pr__res_high_po w=0.35 l=215  $ 0.22 MOhm, 80 mV, as much as mirror_in leaves at ss_cold
+xadd mirror_in add_gate add_top vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ as add_diode
+xadd_r vdd add_top vss sky130_fd_pr__res_high_po w=0.35 l=215  $ as add_diode_r
+xcancel x add_gate cancel_top vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ 1/4 of add_diode, 93 nA, cancels the standing current of out
+xcancel_r vdd cancel_top vss sky130_fd_pr__res_high_po w=0.35 l=860  $ 4 times add_diode_r
 
 * POWER DOWN
 xoff_shout shout pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tie
@@ -172,5 +170,4 @@ cwire_fvf_foot3 fvf_foot3 vss 1f
 cwire_fvf_foot4 fvf_foot4 vss 1f
 cwire_add_foot0 add_foot0 vss 1f
 cwire_add_foot1 add_foot1 vss 1f
-cwire_add_foot2 add_foot2 vss 1f
 .ends bs_shaper
