@@ -122,7 +122,7 @@ xadd_diode_r vdd add_diode_top vss sky130_fd_pr__res_high_po w=0.35 l=215  $ 0.2
 xadd mirror_in add_gate add_top vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ as add_diode
 xadd_r vdd add_top vss sky130_fd_pr__res_high_po w=0.35 l=215  $ as add_diode_r
 xcancel x add_gate cancel_top vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ 1/4 of add_diode, 93 nA, cancels the standing current of out
-xcancel_r vdd cancel_top vss sky130_fd_pr__res_high_po w=0.35 l=860  $ 4 times add_diode_r
+xcancel_r vdd cancel_top vss sky130_fd_pr__res_high_po w=0.35 l=760  $ 4 times add_diode_r, less 12% for the drain voltage of the cancelling source
 
 * POWER DOWN
 xoff_shout shout pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tie
