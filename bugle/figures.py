@@ -216,6 +216,23 @@ def stability(folder, log):
     return lines + no_strip(folder, log)
 
 
+def csa_alone(folder, log):
+    """Phase margin of the CSA loop on a 10 pF strip, with the shaper's input network as load."""
+    data = read_wrdata_complex(folder / "csa_alone.dat", ["drive"])
+    ideal = measure.ideal_transimpedance(data["x"], data["drive"], 20e3)
+    crossing, margin = measure.phase_margin(data["x"], data["drive"], ideal, 200e3)
+    return [("csa_pm_deg", margin), ("csa_unity_mhz", crossing / 1e6)]
+
+
+def shaper_alone(folder, log):
+    """Phase margin of the shaper loop driven from an ideal source, loaded by the buffer."""
+    data = read_wrdata_complex(folder / "shaper_alone.dat", ["shout", "csa_out"])
+    closed = data["shout"] / data["csa_out"]
+    ideal = measure.ideal_shaper(data["x"], closed, 10e3, 30e3)
+    crossing, margin = measure.phase_margin(data["x"], closed, ideal, 300e3)
+    return [("shaper_pm_deg", margin), ("shaper_unity_mhz", crossing / 1e6)]
+
+
 def no_strip(folder, log):
     t_inject = read_scalars(log, ["inject_time"])["inject_time"]
     heights = {}
@@ -257,7 +274,7 @@ def check_pick(log):
 
 BENCHES = {name: globals()[name] for name in
            ("chain", "pulse", "linearity", "noise", "wakeup", "baseline", "startup", "inject",
-            "power", "stability", "imbalance")}
+            "power", "stability", "imbalance", "csa_alone", "shaper_alone")}
 
 
 def main(argv=None):

@@ -412,7 +412,6 @@ def draw_resistor(cell, x, y, width, length):
         for k in range(slots):
             sx = cx + (k - (slots - 1) / 2) * 0.6
             rect(cell, "licon", sx - 0.095, end_low, sx + 0.095, end_high)
-        head_low = end_low - 0.08 if end_low < y else end_low - 0.08
         rect(cell, "li", x, end_low - 0.08, x + width, end_high + 0.08)
         columns = max(1, int((width - 0.23) / 0.36) + 1)
         for k in range(columns):
@@ -469,19 +468,24 @@ def draw_capacitor(cell, x, y, width, length):
     rect(cell, "capm", x, y, x + width, y + length)
     rect(cell, "met3", x - CAP_ENCLOSURE, y - CAP_ENCLOSURE, x + width + CAP_ENCLOSURE,
          y + length + CAP_ENCLOSURE)
-    rect(cell, "met4", x + 0.1, y + 0.1, x + width - 0.1, y + length - 0.1)
-    pitch = 2.0
+    # The top plate is reached by met4 strips over columns of via3, joined by a bar along
+    # the top. A full met4 sheet would add Magic's met4 to met3 overlap, some 4.5% of the
+    # capacitor, although capm shields it.
+    pitch = 4.0
     columns = max(1, int((width - 0.8) / pitch) + 1)
-    rows = max(1, int((length - 0.8) / pitch) + 1)
+    rows = max(1, int((length - 0.8) / 2.0) + 1)
+    top_bar = y + length - 0.4
     for i in range(columns):
+        vx = x + width / 2 + (i - (columns - 1) / 2) * pitch
+        rect(cell, "met4", vx - 0.25, y + 0.2, vx + 0.25, top_bar + 0.25)
         for j in range(rows):
-            vx = x + width / 2 + (i - (columns - 1) / 2) * pitch
-            vy = y + length / 2 + (j - (rows - 1) / 2) * pitch
+            vy = y + length / 2 + (j - (rows - 1) / 2) * 2.0
             rect(cell, "via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+    rect(cell, "met4", x + 0.2, top_bar - 0.25, x + width - 0.2, top_bar + 0.25)
     cx = x + width / 2
     # top plate: a met4 tab up past the met3 plate, down to met3 by via3
     tab_y = y + length + 1.8
-    rect(cell, "met4", cx - 0.3, y + length - 0.1, cx + 0.3, tab_y + 0.3)
+    rect(cell, "met4", cx - 0.3, top_bar, cx + 0.3, tab_y + 0.3)
     rect(cell, "via3", cx - 0.1, tab_y - 0.1, cx + 0.1, tab_y + 0.1)
     rect(cell, "met3", cx - 0.2, tab_y - 0.2, cx + 0.2, tab_y + 0.3)
     return (cx, tab_y), (cx, y - CAP_ENCLOSURE)
@@ -594,11 +598,11 @@ def finger_list(device):
 def with_dummies(strips):
     """A shorted dummy finger at both ends of each strip, on the net that the end exposes.
 
-    Channels longer than 2 um get none, since their edge effects are small and a dummy of
+    Channels longer than 3 um get none, since their edge effects are small and a dummy of
     their length would push the diffusion past its tap distance."""
     padded = []
     for strip in strips:
-        if strip[0].length > 2.0:
+        if strip[0].length > 3.0:
             padded.append(strip)
             continue
         left, right = strip[0], strip[-1]
@@ -627,7 +631,7 @@ def interleave(devices, pattern, rows):
         if index % 2:
             sequence = sequence[::-1]
         length = max(finger[4] for finger in sequence)
-        limit = MAX_STRIP - 2 * (SD + length) if length <= 2.0 else MAX_STRIP
+        limit = MAX_STRIP - 2 * (SD + length) if length <= 3.0 else MAX_STRIP
         result.append(with_dummies(split(chain(sequence), limit)))
     return result
 
@@ -824,10 +828,10 @@ def build(library, name, schematic, matched, stacks, outer=(), arrays=()):
 
 CSA_MATCHED = [
     ("p", "tail", ["xpair_in", "xpair_ref"], "ABBA", 2),
-    ("p", "vdd", ["xload_out", "xload_ref"], "ABBA", 1),
-    ("p", "vdd", ["xpcascode_out", "xpcascode_ref"], "ABBA", 1),
-    ("n", "vss", ["xsink_in", "xsink_ref"], "ABBA", 2),
-    ("n", "vss", ["xcascode_in", "xcascode_ref"], "ABBA", 1),
+    ("p", "vdd", ["xload_out", "xload_mirror"], "ABBA", 1),
+    ("p", "vdd", ["xpcascode_out", "xpcascode_mirror"], "ABBA", 1),
+    ("n", "vss", ["xsink_out", "xsink_mirror"], "ABBA", 2),
+    ("n", "vss", ["xcascode_out", "xcascode_mirror"], "ABBA", 1),
 ]
 CSA_STACKS = [
     [f"xreplica_source_{k}" for k in range(1, 11)],
@@ -842,8 +846,15 @@ CSA_OUTER = ["in", "vss"]
 SHAPER_MATCHED = [
     ("n", "vss", ["xpair_x", "xpair_ref"], "ABBA", 2),
     ("p", "vdd", ["xload_diode", "xload"], "ABBA", 1),
-    ("n", "vss", ["xout_diode0", "xout_diode1", "xout", "xout_diode2", "xout_diode3"],
-     "ABCDEEDCBA", 1),
+    # demagnifier: the output unit sits between the six diode units
+    ("n", "vss", [f"xout_diode{k}" for k in range(6)] + ["xout"],
+     "AAAABBBBCCCCGGGGDDDDEEEEFFFF", 1),
+    # standing-current units: the add source's two among the follower's five
+    ("n", "vss", [f"xfvf_sink{k}" for k in range(5)] + ["xadd_sink0", "xadd_sink1"],
+     "AAAABBBBFFFFCCCCGGGGDDDDEEEE", 1),
+    # add diode on both sides of the add source, the cancelling copy in the middle
+    ("p", "vdd", ["xadd_diode", "xadd", "xcancel"],
+     "A" * 12 + "B" * 12 + "C" * 6 + "B" * 12 + "A" * 12, 1),
 ]
 SHAPER_STACKS = []
 SHAPER_OUTER = ["x", "vss"]
