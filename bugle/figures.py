@@ -10,6 +10,8 @@ from bugle import noise as bugle_noise
 from bugle.waves import MeasureError, read_scalars, read_wrdata, read_wrdata_complex
 
 PULSE_WINDOW = 6e-6
+FS_EDGE_LEAD = 20e-9  # the FS edge starts 2.5 ns before its mid-point
+FS_KICK = 100e-9  # the charge of the FS switches has left the references by then
 
 
 def hits(log, count):
@@ -97,8 +99,6 @@ def wakeup(folder, log):
     base = measure.baseline_settle(quiet["x"], quiet["shout"], fixed["shout_final"],
                                    fixed["pe_time"], 1e-3)
     gain = measure.gain_settle(times, ratios, fixed["pe_time"], 0.02)
-    release = quiet["x"] >= fixed["fs_fall"]
-    at_release = int(np.argmax(release))
     lines = []
     end = quiet["x"][-1] - fixed["pe_time"]
     if gain is None or base is None:
@@ -110,21 +110,15 @@ def wakeup(folder, log):
     lines.append(("baseline_settle_us", base * 1e6))
     lines.append(("gain_settle_us", gain * 1e6))
     lines.append(("worst_late_gain_error_pct", float(np.max(np.abs(np.array(ratios[-3:]) - 1))) * 100))
-    lines.append(("vref_sh_error_mv",
-                  abs(quiet["vref_sh"][at_release] - fixed["vref_sh_final"]) * 1e3))
-    lines.append(("vref_csa_error_mv",
-                  abs(quiet["vref_csa"][at_release] - fixed["vref_csa_final"]) * 1e3))
-    return lines
+    return lines + reference_errors(quiet, fixed)
 
 
 def baseline(folder, log):
     fixed = read_scalars(log, ["pe_time", "fs_fall", "shout_final", "vref_sh_final",
                                "vref_csa_final"])
     quiet = read_wrdata(folder / "baseline_quiet.dat", ["shout", "vref_sh", "vref_csa"])
-    release = quiet["x"] >= fixed["fs_fall"]
-    if not np.any(release):
+    if quiet["x"][-1] < fixed["fs_fall"]:
         raise MeasureError("the quiet run ends before FS falls")
-    at_release = int(np.argmax(release))
     settle = measure.baseline_settle(quiet["x"], quiet["shout"], fixed["shout_final"],
                                      fixed["pe_time"], 1e-3)
     lines = []
@@ -135,10 +129,25 @@ def baseline(folder, log):
     lines.append(("baseline_settle_us", settle * 1e6))
     lines.append(("late_baseline_error_mv",
                   abs(quiet["shout"][-1] - fixed["shout_final"]) * 1e3))
-    lines.append(("vref_sh_error_mv",
-                  abs(quiet["vref_sh"][at_release] - fixed["vref_sh_final"]) * 1e3))
-    lines.append(("vref_csa_error_mv",
-                  abs(quiet["vref_csa"][at_release] - fixed["vref_csa_final"]) * 1e3))
+    return lines + reference_errors(quiet, fixed)
+
+
+def reference_errors(quiet, fixed):
+    """Signed errors of the references against their final values at the FS release."""
+    # held: the last sample before the FS edge starts; released: once the switch kick
+    # of the edge has passed
+    t = quiet["x"]
+    held = t < fixed["fs_fall"] - FS_EDGE_LEAD
+    released = t >= fixed["fs_fall"] + FS_KICK
+    if not np.any(held) or not np.any(released):
+        raise MeasureError("the quiet run does not span the FS release")
+    at_held = int(np.nonzero(held)[0][-1])
+    at_released = int(np.argmax(released))
+    lines = []
+    for name in ("vref_sh", "vref_csa"):
+        error = (quiet[name] - fixed[f"{name}_final"]) * 1e3
+        lines.append((f"{name}_held_error_mv", float(error[at_held])))
+        lines.append((f"{name}_released_error_mv", float(error[at_released])))
     return lines
 
 

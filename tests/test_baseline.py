@@ -44,15 +44,25 @@ def test_settle_below_and_above(tmp_path):
         pytest.approx(8.0, abs=0.02)
 
 
-def test_reference_errors_at_release(tmp_path):
+def test_reference_errors_before_and_after_release(tmp_path):
     t = np.arange(0, 19e-6, 10e-9)
-    # far off while FS is high, frozen off by 0.2 mV and 0.1 mV from the release on
-    vref_sh = np.where(t < 4.0025e-6, 1.005, 1.0002)
-    vref_csa = np.where(t < 4.0025e-6, 0.32, 0.3299)
+    fall = 4.0025e-6
+    kick = (t > fall - 5e-9) & (t < fall + 60e-9)
+    # held 0.2 mV high and 0.1 mV low, a 5 mV kick at the edge, then 0.1 mV low and 0.3 mV high
+    vref_sh = np.where(t < fall, 1.0002, 0.9999) + 5e-3 * kick
+    vref_csa = np.where(t < fall, 0.3299, 0.3303) - 5e-3 * kick
     write_run(tmp_path, decay(4e-6, 2e-6, 1), vref_sh, vref_csa, t)
     lines = dict(figures.baseline(tmp_path, tmp_path / "run.log"))
-    assert lines["vref_sh_error_mv"] == pytest.approx(0.2, abs=1e-6)
-    assert lines["vref_csa_error_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert lines["vref_sh_held_error_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert lines["vref_sh_released_error_mv"] == pytest.approx(-0.1, abs=1e-6)
+    assert lines["vref_csa_held_error_mv"] == pytest.approx(-0.1, abs=1e-6)
+    assert lines["vref_csa_released_error_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_run_that_stops_in_the_kick_fails(tmp_path):
+    write_run(tmp_path, lambda t: np.full_like(t, 1.25), t=np.arange(0, 4.05e-6, 10e-9))
+    with pytest.raises(MeasureError):
+        figures.baseline(tmp_path, tmp_path / "run.log")
 
 
 def test_unsettled_baseline_reads_the_end_of_the_run(tmp_path):

@@ -212,6 +212,30 @@ def test_wakeup_from_a_late_baseline(tmp_path):
     assert lines["baseline_settle_us"] == pytest.approx(7.0, abs=0.05)
     assert lines["gain_settle_us"] == pytest.approx(5.0)
     assert lines["wake_us"] == pytest.approx(7.0, abs=0.05)
+    assert lines["vref_sh_held_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert lines["vref_csa_released_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wakeup_reads_the_references_around_release(tmp_path):
+    t = np.arange(0, 19e-6, 10e-9)
+    fall = 4.0025e-6
+    quiet = np.full_like(t, 1.25)
+    # 0.4 mV low while held and 0.15 mV high after release; 0.25 mV high, then 0.05 mV low
+    vref_sh = np.where(t < fall, 0.9996, 1.00015) + 3e-3 * ((t > fall) & (t < fall + 50e-9))
+    vref_csa = np.where(t < fall, 0.33025, 0.32995)
+    write_wave(tmp_path / "wakeup_quiet.dat", t, quiet, vref_sh, vref_csa)
+    ts = np.arange(0, 10e-6, 10e-9)
+    write_wave(tmp_path / "wakeup_steady.dat", ts, cr_rc(ts, [(3e-6, 38.45e-15)]))
+    log = {"hit_count": 1, "pe_time": 1e-6, "fs_fall": fall, "shout_final": 1.25,
+           "vref_sh_final": 1.0, "vref_csa_final": 0.33, "steady_hit_time": 3e-6,
+           "steady_hit_charge": 38.45e-15, "hit_time_1": 6e-6, "hit_charge_1": 38.45e-15}
+    write_wave(tmp_path / "wakeup_1.dat", t, cr_rc(t, [(6e-6, 38.45e-15)]))
+    write_log(tmp_path / "run.log", **log)
+    lines = dict(figures.wakeup(tmp_path, tmp_path / "run.log"))
+    assert lines["vref_sh_held_error_mv"] == pytest.approx(-0.4, abs=1e-6)
+    assert lines["vref_sh_released_error_mv"] == pytest.approx(0.15, abs=1e-6)
+    assert lines["vref_csa_held_error_mv"] == pytest.approx(0.25, abs=1e-6)
+    assert lines["vref_csa_released_error_mv"] == pytest.approx(-0.05, abs=1e-6)
 
 
 def test_missing_files_fail(tmp_path):
