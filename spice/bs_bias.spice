@@ -192,33 +192,69 @@ xcapn vss nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 nf=18 ad=10.44 as=10.4
 
 * REFERENCE DIVIDER
 * The branch into diodesh lowers the supply sensitivity of both taps, because the
-* diode voltage is highest at the slow corners, where the supply is lowest. The taps
-* themselves drive the reference filters while FS is high, so the string current is
-* set by the time constant of the largest filter capacitor on them, vref_sh.
-xtopswitch string_top peb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28 $ 0.6 kOhm, included in the ratio
-xrstringa string_top tap_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ 17 kOhm, wide for matching
-xrstringb tap_sh tap_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ 17.5 kOhm
-xrstringc tap_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ 9.1 kOhm
-xrstringbeta tap_sh diode_sh vss sky130_fd_pr__res_high_po w=5.64 l=449 $ 26 kOhm, 7.2 uA into diodesh
-xdiodesh_1 diode_sh diode_sh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3.6 uA/um, near the nbias unit density
-xdiodesh_2 diode_sh diode_sh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as diodesh_1
-xdiodesh_3 diode_sh diode_sh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as diodesh_1
-xdiodesh_4 diode_sh diode_sh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as diodesh_1
+* diode voltage is highest at the slow corners, where the supply is lowest. The string
+* current is set by the time constant of vref_csa while FS is high.
+xtopswitch string_top peb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 2.5 kOhm, included in the ratio
+xrstringa string_top tap_sh vss sky130_fd_pr__res_high_po w=1.41 l=300 $ 69 kOhm, wide for matching
+xrstringb tap_sh tap_csa vss sky130_fd_pr__res_high_po w=1.41 l=304 $ 70 kOhm
+xrstringc tap_csa vss vss sky130_fd_pr__res_high_po w=1.41 l=158 $ 37 kOhm
+xrstringbeta tap_sh diode_sh vss sky130_fd_pr__res_high_po w=1.41 l=449 $ 104 kOhm, 1.8 uA into diodesh
+xdiodesh diode_sh diode_sh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3.6 uA/um, near the nbias unit density
+
+* FAST DIVIDER
+* While FS is high the shaper holds its summing node on vref_sh and charges 30 to
+* 40 pF from it. A copy of the divider at 32 times the current carries that charge, so
+* tap_sh and tap_csa are left undisturbed. It runs only while PE and FS are both high.
+xfastswitch1 fast_mid peb vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=0.5 nf=256 ad=74.24 as=74.24 pd=660.48 ps=660.48 $ 32 times topswitch, half the drop
+xfastswitch2 fast_top fsb fast_mid vdd sky130_fd_pr__pfet_01v8 w=256 l=0.5 nf=256 ad=74.24 as=74.24 pd=660.48 ps=660.48 $ 32 times topswitch, half the drop
+xrfasta1 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta2 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta3 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta4 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta5 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta6 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta7 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfasta8 fast_top fast_sh vss sky130_fd_pr__res_high_po w=5.64 l=300 $ four times rstringa wide, eight in parallel
+xrfastb1 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb2 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb3 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb4 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb5 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb6 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb7 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastb8 fast_sh fast_csa vss sky130_fd_pr__res_high_po w=5.64 l=304 $ as rstringb
+xrfastc1 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc2 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc3 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc4 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc5 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc6 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc7 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastc8 fast_csa vss vss sky130_fd_pr__res_high_po w=5.64 l=158 $ as rstringc
+xrfastbeta1 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta2 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta3 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta4 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta5 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta6 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta7 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xrfastbeta8 fast_sh fast_diode vss sky130_fd_pr__res_high_po w=5.64 l=449 $ as rstringbeta
+xfastdiode fast_diode fast_diode vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=32 ad=4.64 as=4.64 pd=50.56 ps=50.56 $ 32 fingers of diodesh
+xfastoff fast_sh peb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ defines the copy while PE is low
 
 * VREF_CSA FILTER
-* vref_csa feeds the Rf replica, whose 0.5 nA drops across the filter resistor after FS
-* but not while the bypass shorts it. The resistor is kept small, so that drop stays
-* below 0.1 mV. The CSA filters its pair gate itself.
-xrfcsa1 tap_csa vref_csa vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 0.15 MOhm, 0.08 mV at 0.5 nA
-xccsa vref_csa vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, 230 kHz with rfcsa1
-xbypasscsa tap_csa fs vref_csa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 $ 0.6 kOhm, small against the 7 kOhm of the tap
+* vref_csa feeds the Rf replica, whose 0.5 nA would drop millivolts across a large
+* filter resistor and drift after FS. The CSA filters the pair gate on its own, so one
+* section of poly is enough here.
+xrfcsa1 tap_csa vref_csa vss sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.83 MOhm, 42 kHz: the CSA filters its pair gate itself
+xccsa vref_csa vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF
+xbypasscsa fast_csa fs vref_csa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 $ 0.6 kOhm against 1.8 kOhm of the fast divider, which charges the CSA reference filter
 xdummycsa vref_csa fsb vref_csa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ cancels bypasscsa
 
 * VREF_SH FILTER
-* PMOS in triode with their gates at vss and wells at tap_sh, 50 MOhm in all. While FS
-* is high every second node and vref_sh itself are tied to tap_sh, never to a copy of
-* the divider, whose mismatch would stay on vref_sh for a millisecond. Both halves of
-* a switch are weak near 1 V at ss_cold, so the bypass is a wide transmission gate.
+* PMOS in triode with their gates at vss and wells at tap_sh, 36 MOhm in all. Both
+* halves of a switch are weak near 1 V at ss_cold, so the bypass is a wide transmission
+* gate.
 xshfilter1 tap_sh vss shfilter1 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
 xshfilter2 shfilter1 vss shfilter2 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
 xshfilter3 shfilter2 vss shfilter3 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
@@ -226,28 +262,21 @@ xshfilter4 shfilter3 vss shfilter4 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad
 xshfilter5 shfilter4 vss shfilter5 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
 xshfilter6 shfilter5 vss shfilter6 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
 xshfilter7 shfilter6 vss shfilter7 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
-xshfilter8 shfilter7 vss shfilter8 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
-xshfilter9 shfilter8 vss shfilter9 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
-xshfilter10 shfilter9 vss shfilter10 tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
-xshfilter11 shfilter10 vss vref_sh tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
+xshfilter8 shfilter7 vss vref_sh tap_sh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.5 MOhm at 1.0 V
 xcombsh2n tap_sh fs shfilter2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombsh2p tap_sh fsb shfilter2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombsh4n tap_sh fs shfilter4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombsh4p tap_sh fsb shfilter4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombsh6n tap_sh fs shfilter6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xcombsh6p tap_sh fsb shfilter6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xcombsh8n tap_sh fs shfilter8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xcombsh8p tap_sh fsb shfilter8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xcombsh10n tap_sh fs shfilter10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xcombsh10p tap_sh fsb shfilter10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xbypassshn tap_sh fs vref_sh vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56 $ with bypassshp about 1 kOhm at ss_cold, where the shaper draws microamps through it
-xbypassshp tap_sh fsb vref_sh vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=128 ad=37.12 as=37.12 pd=332.8 ps=332.8 $ twice bypassshn, one 1 um finger each
+xbypassshn fast_sh fs vref_sh vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56 $ with bypassshp about 1 kOhm at ss_cold, where the shaper draws microamps through it
+xbypassshp fast_sh fsb vref_sh vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=128 ad=37.12 as=37.12 pd=332.8 ps=332.8 $ twice bypassshn, one 1 um finger each
 xdummyshn vref_sh fsb vref_sh vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56 $ half bypassshn
 xdummyshp vref_sh fs vref_sh vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=64 ad=18.56 as=18.56 pd=166.4 ps=166.4 $ half of bypassshp
-xcapsh vss vref_sh vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ MOS capacitor, 1.8 pF
-* The capacitance on vref_sh is what the tap can charge in 0.17 us. It also takes the
-* charge of the shaper's hold switch on X when FS falls.
-xcapshmim vref_sh vss sky130_fd_pr__cap_mim_m3_1 w=92 l=92 $ 17 pF, 19 pF in all, 300 Hz with the chain
+xcapsh vss vref_sh vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ MOS capacitor, 1.8 pF, 2 kHz with the chain
+* The shaper's hold switch on its summing node opens onto vref_sh when FS falls, so
+* vref_sh carries 20 pF more to keep that charge below 0.2 mV.
+xcapshmim vref_sh vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
 
 * POWER-DOWN
 xoffgatep gate_p pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
@@ -269,5 +298,7 @@ cw_drive_p drive_p vss 10f
 cw_drive_n drive_n vss 8f
 cw_tap_csa tap_csa vss 4f
 cw_tap_sh tap_sh vss 6f
+cw_fast_sh fast_sh vss 10f
+cw_fast_csa fast_csa vss 8f
 cw_diode_sh diode_sh vss 2f
 .ends bs_bias
