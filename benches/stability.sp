@@ -27,7 +27,7 @@ cbuf buf 0 20p
 
 .control
 set num_threads=1
-save v(shout) v(buf) v(xdut.csa_out)
+save v(shout) v(buf) v(xdut.csa_out) v(xdut.xcsa.drive)
 set corner_temp = $temp
 
 * TS PICK
@@ -49,11 +49,13 @@ if ts_pick
 end
 
 * LOOP GAINS
-* IN is driven by an AC current, so csa_out reads the closed-loop transimpedance and
-* shout over csa_out the shaper's closed loop. The figures script turns both into loop gains.
+* IN is driven by an AC current, so the CSA's driver output reads the closed-loop
+* transimpedance and shout over csa_out the shaper's closed loop. The figures script
+* turns both into loop gains. The series resistor after the driver would take part in
+* the fit, so csa_out is not used for the CSA.
 alterparam pe0=1
 alterparam fs0=0
-foreach strip 10p 1p 0p
+foreach strip 20p 10p 1p 0p
   alterparam cdet=$strip
   if $strip eq 0p
     alterparam leak=0
@@ -62,7 +64,7 @@ foreach strip 10p 1p 0p
   option temp=$corner_temp
   op
   ac dec 20 100 1g
-  wrdata csa_{$strip}.dat v(xdut.csa_out)
+  wrdata csa_{$strip}.dat v(xdut.xcsa.drive)
   if $strip eq 10p
     wrdata shaper.dat v(shout) v(xdut.csa_out)
   end

@@ -155,14 +155,15 @@ def power(folder, log):
 
 def stability(folder, log):
     lines = []
-    for name, label in (("csa_10p", "csa_pm_deg"), ("csa_1p", "csa_pm_small_deg"),
-                        ("csa_0p", "csa_pm_small_deg")):
-        data = read_wrdata_complex(folder / f"{name}.dat", ["csa_out"])
-        # the bench drives IN with 1 A of AC current, so csa_out is the transimpedance
-        ideal = measure.ideal_transimpedance(data["x"], data["csa_out"], 20e3)
+    for name, label in (("csa_20p", "csa_pm_deg"), ("csa_10p", "csa_pm_deg"),
+                        ("csa_1p", "csa_pm_small_deg"), ("csa_0p", "csa_pm_small_deg")):
+        data = read_wrdata_complex(folder / f"{name}.dat", ["drive"])
+        # the bench drives IN with 1 A of AC current, so the driver output is the
+        # transimpedance
+        ideal = measure.ideal_transimpedance(data["x"], data["drive"], 20e3)
         # the phase is read from a decade above the fit, where the fit itself no longer
         # sets it
-        crossing, margin = measure.phase_margin(data["x"], data["csa_out"], ideal, 200e3)
+        crossing, margin = measure.phase_margin(data["x"], data["drive"], ideal, 200e3)
         lines += [(label, margin), (label.replace("pm_", "unity_").replace("_deg", "_mhz"),
                                     crossing / 1e6)]
     data = read_wrdata_complex(folder / "shaper.dat", ["shout", "csa_out"])

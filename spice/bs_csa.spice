@@ -7,35 +7,45 @@ xfs_inv_n fs_b fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xfs_inv_p fs_b fs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ logic size
 
 * INPUT PAIR
-* The pair sits in its own n-well tied to the tail, so it has no body effect.
-xpair_in fold_in in tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=600 ad=174 as=174 pd=1548 ps=1548  $ gm/ID 17 at L 0.5, pfet tt, top of the pfet plateau
-xpair_ref fold_ref reference tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=600 ad=174 as=174 pd=1548 ps=1548  $ gm/ID 17 at L 0.5, pfet tt
+* The pair sits in its own n-well tied to the tail, so it has no body effect. IN drives
+* the mirror side, so that the first stage is non-inverting and the driver inverts.
+xpair_in fold_mirror in tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=600 ad=174 as=174 pd=1548 ps=1548  $ gm/ID 17 at L 0.5, pfet tt, top of the pfet plateau
+xpair_ref fold_out reference tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=600 ad=174 as=174 pd=1548 ps=1548  $ gm/ID 17 at L 0.5, pfet tt
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=296 l=2 nf=296 ad=85.84 as=85.84 pd=763.68 ps=763.68  $ 37 pbias units
 
 * FOLDING SINKS
 * Poly degeneration sets the sink noise near 4kT/R. The reference is a 1/21 copy of
 * a sink, so each sink carries 21 unit currents whatever the poly corner.
-xsink_in fold_in sink_gate sink_in_foot vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=126 ad=36.54 as=36.54 pd=325.08 ps=325.08  $ gm/ID 15 at L 2, nfet tt
-xsink_in_res sink_in_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=8.95  $ 2.4 kOhm, 0.25 V drop
-xsink_ref fold_ref sink_gate sink_ref_foot vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=126 ad=36.54 as=36.54 pd=325.08 ps=325.08  $ gm/ID 15 at L 2, nfet tt
-xsink_ref_res sink_ref_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=8.95  $ 2.4 kOhm, 0.25 V drop
+xsink_out fold_out sink_gate sink_out_foot vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=126 ad=36.54 as=36.54 pd=325.08 ps=325.08  $ gm/ID 15 at L 2, nfet tt
+xsink_out_res sink_out_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=8.95  $ 2.4 kOhm, 0.25 V drop
+xsink_mirror fold_mirror sink_gate sink_mirror_foot vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=126 ad=36.54 as=36.54 pd=325.08 ps=325.08  $ gm/ID 15 at L 2, nfet tt
+xsink_mirror_res sink_mirror_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=8.95  $ 2.4 kOhm, 0.25 V drop
 xsink_source sink_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
 xsink_diode sink_gate sink_gate sink_diode_foot vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ 1/21 of a sink
 xsink_diode_res sink_diode_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=215.5  $ 21 times the sink resistor
 
 * CASCODES AND LOAD
-xcascode_in csa_out cascode_n fold_in vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 20 at L 0.5, nfet tt
-xcascode_ref mirror cascode_n fold_ref vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 20 at L 0.5, nfet tt
-xpcascode_out csa_out cascode_p head_out vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 16 at L 0.5, pfet tt
-xpcascode_ref mirror cascode_p head_ref vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 16 at L 0.5, pfet tt
+xcascode_out stage1 cascode_n fold_out vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 20 at L 0.5, nfet tt
+xcascode_mirror mirror cascode_n fold_mirror vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 20 at L 0.5, nfet tt
+xpcascode_out stage1 cascode_p head_out vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 16 at L 0.5, pfet tt
+xpcascode_mirror mirror cascode_p head_mirror vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 16 at L 0.5, pfet tt
 xload_out head_out mirror load_out_top vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2  $ gm/ID 15 at L 0.25, pfet tt, short for a lower VSG at ss
 xload_out_res vdd load_out_top vss sky130_fd_pr__res_high_po w=0.69 l=18.6  $ 9.7 kOhm, 0.15 V drop
-xload_ref head_ref mirror load_ref_top vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2  $ gm/ID 15 at L 0.25, pfet tt, short for a lower VSG at ss
-xload_ref_res vdd load_ref_top vss sky130_fd_pr__res_high_po w=0.69 l=18.6  $ 9.7 kOhm, 0.15 V drop
-* The dummy draws the shift current from the reference side, so the load mirror stays
-* 1:1 and common-mode noise (tail, sink gate) still cancels at csa_out.
-xmirror_dummy mirror sink_gate mirror_dummy_foot vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ same as the shift sink
-xmirror_dummy_res mirror_dummy_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=75  $ same as the shift sink
+xload_mirror head_mirror mirror load_mirror_top vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2  $ gm/ID 15 at L 0.25, pfet tt, short for a lower VSG at ss
+xload_mirror_res vdd load_mirror_top vss sky130_fd_pr__res_high_po w=0.69 l=18.6  $ 9.7 kOhm, 0.15 V drop
+
+* DRIVER
+* A common-source stage drives R1 of the shaper, so the loop gain in the signal band
+* no longer rests on R1 and the strip keeps no charge. Its gate sits one VSG below vdd,
+* between the limits of the two cascodes at every corner.
+xdriver drive stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8  $ gm/ID 12 at L 0.25, pfet tt, 23 uA with the shift current
+xdriver_sink drive nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 4 nbias units
+xcomp_res stage1 comp_mid vss sky130_fd_pr__res_high_po w=0.35 l=4  $ 3.7 kOhm, near 1/gm of the driver
+xcc comp_mid drive sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ 6 pF, margin at Cd = 0
+* The loop now holds the driver output at a few ohms, so R1 would see no source
+* resistance. The series resistor restores the 8 kOhm that the shaper was sized for,
+* in poly that tracks R1.
+xoutput_res drive csa_out vss sky130_fd_pr__res_high_po w=1.41 l=34.5  $ 8 kOhm
 
 * CASCODE BIAS
 * Each cascode gate is a diode at the cascode's current density standing on a poly
@@ -48,13 +58,18 @@ xbias_pdiode cascode_p cascode_p cascode_p_head vdd sky130_fd_pr__pfet_01v8 w=16
 xbias_pres vdd cascode_p_head vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kOhm, 0.36 V across each load
 
 * FEEDBACK
-* Rf returns to csa_out through a 0.3 V poly level shift. IN stays at vref_csa, and
-* csa_out idles 0.3 V higher, which leaves the sinks room for their degeneration.
-* The shift current comes out of csa_out, so its sink is degenerated to keep its
-* noise low.
-xcf in csa_out sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ Cf 0.8 pF
+* Rf returns to the driver output through a 0.3 V poly level shift. IN stays at
+* vref_csa, and the output idles 0.3 V higher, which leaves the sinks room for their
+* degeneration. The shift current comes out of the output, so its sink is degenerated
+* to keep its noise low.
+* While FS is high the loop closes through the shift resistor onto the strip, which
+* puts a pole near 100 kHz inside the loop of the two-stage amplifier. The capacitor
+* across the shift resistor adds a zero well below crossover, so the loop settles on
+* 20 pF instead of cycling.
+xcf in drive sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4  $ Cf 0.83 pF, centres the gain now that the strip keeps no charge
 xrf shift feedback_gate in vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak inversion, same as the replica
-xshift_res csa_out shift vss sky130_fd_pr__res_high_po w=0.35 l=94  $ 100 kOhm, 0.3 V at 3 uA
+xshift_res drive shift vss sky130_fd_pr__res_high_po w=0.35 l=94  $ 100 kOhm, 0.3 V at 3 uA
+xshift_cap drive shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
 xshift_sink shift sink_gate shift_foot vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ same as the sink reference
 xshift_sink_res shift_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kOhm, 0.24 V drop
 xreset shift fs in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast-settle switch
@@ -119,12 +134,12 @@ xreference_bypass vref_csa fs reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 n
 xreference_dummy reference fs_b reference vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the bypass
 
 * POWER DOWN
-xoff_out csa_out pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds IN at vss through the reset switch
+xoff_out drive pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds IN at vss through the reset switch
 xoff_reference reference pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_shift shift pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_tail tail pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tie
-xoff_fold_in fold_in pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
-xoff_fold_ref fold_ref pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_fold_out fold_out pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_fold_mirror fold_mirror pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_sink_gate sink_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_cascode_n cascode_n pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_gate feedback_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, to keep leakage off the gate
@@ -132,25 +147,25 @@ xoff_precharge precharge_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xoff_return return_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_mirror mirror pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_head_out head_out pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
-xoff_head_ref head_ref pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
+xoff_stage1 stage1 pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ turns the driver off
+xoff_head_mirror head_mirror pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_cascode_p cascode_p pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_tap replica_tap pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, on a 100 nA node
-
-* COMPENSATION
-xcomp_res csa_out comp_top vss sky130_fd_pr__res_high_po w=1.41 l=6  $ 1.6 kOhm, zero near the folding poles
-xcc comp_top vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, loop margin at Cd = 0
 
 * WIRE LOADS
 cwire_in in vss 22f
 cwire_reference reference vss 6f
-cwire_csa_out csa_out vss 30f
+cwire_csa_out csa_out vss 10f
+cwire_drive drive vss 25f
+cwire_stage1 stage1 vss 8f
+cwire_comp_mid comp_mid vss 3f
 cwire_shift shift vss 4f
 cwire_tail tail vss 10f
-cwire_fold_in fold_in vss 6f
-cwire_fold_ref fold_ref vss 6f
+cwire_fold_out fold_out vss 6f
+cwire_fold_mirror fold_mirror vss 6f
 cwire_mirror mirror vss 4f
 cwire_head_out head_out vss 2f
-cwire_head_ref head_ref vss 2f
+cwire_head_mirror head_mirror vss 2f
 cwire_sink_gate sink_gate vss 6f
 cwire_cascode_n cascode_n vss 4f
 cwire_cascode_p cascode_p vss 4f
