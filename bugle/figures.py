@@ -142,6 +142,20 @@ def inject(folder, log):
     return lines
 
 
+def charge(folder, log):
+    (t_hit, hit_charge), = hits(log, 1)
+    gains = {}
+    for strip in ("0p", "10p", "20p"):
+        wave = read_wrdata(folder / f"charge_{strip}.dat", ["shout"])
+        height, _ = measure.pulse(wave["x"], wave["shout"], t_hit, PULSE_WINDOW)
+        gains[strip] = measure.gain_mv_fc(height, hit_charge)
+    lines = [(f"gain_{strip}_mv_fc", gain) for strip, gain in gains.items()]
+    # charge left on the strip, against the same hit with no strip bonded
+    lines += [(f"loss_{strip}_pct", (1 - gains[strip] / gains["0p"]) * 100)
+              for strip in ("10p", "20p")]
+    return lines
+
+
 def power(folder, log):
     window = read_scalars(log, ["from_time", "to_time", "supply"])
     wave = read_wrdata(folder / "power.dat", ["supply_current"])
@@ -186,7 +200,7 @@ def no_strip(folder, log):
 
 
 # benches whose deck picks TS from the tester's reading
-PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "inject", "stability"}
+PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "inject", "stability", "charge"}
 
 
 def check_pick(log):
@@ -198,7 +212,7 @@ def check_pick(log):
 
 BENCHES = {name: globals()[name] for name in
            ("chain", "pulse", "linearity", "noise", "wakeup", "startup", "inject", "power",
-            "stability")}
+            "stability", "charge")}
 
 
 def main(argv=None):

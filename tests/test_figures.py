@@ -149,6 +149,67 @@ def test_no_strip_without_its_run_fails(tmp_path):
         figures.no_strip(tmp_path, tmp_path / "run.log")
 
 
+def write_complex(path, f, *columns):
+    data = np.column_stack([value for column in columns
+                            for value in (f, column.real, column.imag)])
+    np.savetxt(path, data)
+
+
+def loop_margin(unity, second):
+    """Phase margin of unity/s/(1 + s/second), from |T| = 1."""
+    y = second ** 2 / 2 * (-1 + np.sqrt(1 + 4 * unity ** 2 / second ** 2))
+    return 90 - np.degrees(np.arctan(np.sqrt(y) / second))
+
+
+CSA_LOOPS = {"20p": (2e6, 8e6), "10p": (4e6, 6e6), "1p": (20e6, 60e6), "0p": (30e6, 40e6)}
+
+
+def write_stability(folder, loops=CSA_LOOPS):
+    f = np.logspace(2, 9, 701)
+    s = 2j * np.pi * f
+    ideal = -1 / (1 / 100e6 + s * 0.8e-12)
+    for strip, (unity, second) in loops.items():
+        loop = 2 * np.pi * unity / s / (1 + s / (2 * np.pi * second))
+        write_complex(folder / f"csa_{strip}.dat", f, ideal * loop / (1 + loop))
+    shaper = -s * 20e-12 * 224e3 / (1 + s * 1.75e-6) ** 2
+    loop = 2 * np.pi * 40e6 / s / (1 + s / (2 * np.pi * 40e6))
+    csa_out = np.full(f.shape, 2.0 + 0j)
+    write_complex(folder / "shaper.dat", f, csa_out * shaper * loop / (1 + loop), csa_out)
+    write_no_strip(folder, 38.45e-15, 38.45e-15 * 1.02)
+
+
+def test_stability_prints_both_large_strips(tmp_path):
+    write_stability(tmp_path)
+    lines = figures.stability(tmp_path, tmp_path / "run.log")
+    large = [value for name, value in lines if name == "csa_pm_deg"]
+    small = [value for name, value in lines if name == "csa_pm_small_deg"]
+    assert large == pytest.approx([loop_margin(2e6, 8e6), loop_margin(4e6, 6e6)], abs=1.0)
+    assert small == pytest.approx([loop_margin(20e6, 60e6), loop_margin(30e6, 40e6)], abs=1.0)
+    assert large[0] - large[1] > 10
+    shaper = dict(lines)["shaper_pm_deg"]
+    assert shaper == pytest.approx(loop_margin(40e6, 40e6), abs=1.0)
+
+
+def test_stability_reads_a_poor_loop_at_20p(tmp_path):
+    loops = dict(CSA_LOOPS, **{"20p": (4e6, 2e6)})
+    write_stability(tmp_path, loops)
+    large = [value for name, value in figures.stability(tmp_path, tmp_path / "run.log")
+             if name == "csa_pm_deg"]
+    assert large[0] == pytest.approx(loop_margin(4e6, 2e6), abs=1.0)
+    assert large[0] < 45 < large[1]
+
+
+def test_stability_without_the_20p_run_fails(tmp_path):
+    write_stability(tmp_path)
+    (tmp_path / "csa_20p.dat").unlink()
+    with pytest.raises(MeasureError):
+        figures.stability(tmp_path, tmp_path / "run.log")
+    write_stability(tmp_path)
+    (tmp_path / "csa_20p.dat").write_text("1e2 garbled\n")
+    with pytest.raises(MeasureError):
+        figures.stability(tmp_path, tmp_path / "run.log")
+
+
 def test_wakeup_from_a_late_baseline(tmp_path):
     t = np.arange(0, 19e-6, 10e-9)
     # the baseline reaches 1 mV of its final value at 7 us after PE
