@@ -46,6 +46,9 @@ xcc comp_mid drive sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ 6 pF, margin at Cd = 
 * resistance. The series resistor restores the 8 kOhm that the shaper was sized for,
 * in poly that tracks R1.
 xoutput_res drive csa_out vss sky130_fd_pr__res_high_po w=1.41 l=34.5  $ 8 kOhm
+* The resistor is shorted while FS is high. C1 charges through it while vref_sh still
+* moves, and the drop would be left on C1 when FS falls.
+xfs_output drive fs csa_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ below 1 kOhm at 0.65 V
 
 * CASCODE BIAS
 * Each cascode gate is a diode at the cascode's current density standing on a poly
