@@ -14,33 +14,34 @@ xpair_ref fold_out reference tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=296 l=2 nf=296 ad=85.84 as=85.84 pd=763.68 ps=763.68  $ 37 pbias units
 
 * FOLDING SINKS
-* Poly degeneration sets the sink noise near 4kT/R. The reference is a 1/21 copy of
+* Poly degeneration sets the sink noise near 4kT/R, so the drop is as large as the
+* mirror side of the load leaves room for at ss_cold. The reference is a 1/21 copy of
 * a sink, so each sink carries 21 unit currents whatever the poly corner.
-xsink_out fold_out sink_gate sink_out_foot vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=126 ad=36.54 as=36.54 pd=325.08 ps=325.08  $ gm/ID 15 at L 2, nfet tt
-xsink_out_res sink_out_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=8.95  $ 2.4 kOhm, 0.25 V drop
-xsink_mirror fold_mirror sink_gate sink_mirror_foot vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=126 ad=36.54 as=36.54 pd=325.08 ps=325.08  $ gm/ID 15 at L 2, nfet tt
-xsink_mirror_res sink_mirror_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=8.95  $ 2.4 kOhm, 0.25 V drop
+xsink_out fold_out sink_gate sink_out_foot vss sky130_fd_pr__nfet_01v8 w=252 l=2 nf=252 ad=73.08 as=73.08 pd=650.16 ps=650.16  $ gm/ID 17 at L 2, nfet tt, wide for its flicker
+xsink_out_res sink_out_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1  $ 3.4 kOhm, 0.35 V drop
+xsink_mirror fold_mirror sink_gate sink_mirror_foot vss sky130_fd_pr__nfet_01v8 w=252 l=2 nf=252 ad=73.08 as=73.08 pd=650.16 ps=650.16  $ gm/ID 17 at L 2, nfet tt, wide for its flicker
+xsink_mirror_res sink_mirror_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1  $ 3.4 kOhm, 0.35 V drop
 xsink_source sink_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
-xsink_diode sink_gate sink_gate sink_diode_foot vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ 1/21 of a sink
-xsink_diode_res sink_diode_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=215.5  $ 21 times the sink resistor
+xsink_diode sink_gate sink_gate sink_diode_foot vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ 1/21 of a sink
+xsink_diode_res sink_diode_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ 21 times the sink resistor
 
 * CASCODES AND LOAD
-xcascode_out stage1 cascode_n fold_out vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 20 at L 0.5, nfet tt
-xcascode_mirror mirror cascode_n fold_mirror vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 20 at L 0.5, nfet tt
+xcascode_out stage1 cascode_n fold_out vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 19 at L 1, nfet tt, long for its flicker
+xcascode_mirror mirror cascode_n fold_mirror vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 19 at L 1, nfet tt
 xpcascode_out stage1 cascode_p head_out vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 16 at L 0.5, pfet tt
 xpcascode_mirror mirror cascode_p head_mirror vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 16 at L 0.5, pfet tt
-xload_out head_out mirror load_out_top vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2  $ gm/ID 15 at L 0.25, pfet tt, short for a lower VSG at ss
+xload_out head_out mirror load_out_top vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=80 ad=23.2 as=23.2 pd=206.4 ps=206.4  $ gm/ID 16 at L 0.25, pfet tt, short and wide for a lower VSG at ss
 xload_out_res vdd load_out_top vss sky130_fd_pr__res_high_po w=0.69 l=18.6  $ 9.7 kOhm, 0.15 V drop
-xload_mirror head_mirror mirror load_mirror_top vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2  $ gm/ID 15 at L 0.25, pfet tt, short for a lower VSG at ss
+xload_mirror head_mirror mirror load_mirror_top vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=80 ad=23.2 as=23.2 pd=206.4 ps=206.4  $ gm/ID 16 at L 0.25, pfet tt, short and wide for a lower VSG at ss
 xload_mirror_res vdd load_mirror_top vss sky130_fd_pr__res_high_po w=0.69 l=18.6  $ 9.7 kOhm, 0.15 V drop
 
 * DRIVER
 * A common-source stage drives R1 of the shaper, so the loop gain in the signal band
 * no longer rests on R1 and the strip keeps no charge. Its gate sits one VSG below vdd,
 * between the limits of the two cascodes at every corner.
-xdriver drive stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8  $ gm/ID 12 at L 0.25, pfet tt, 23 uA with the shift current
+xdriver drive stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4  $ gm/ID 14 at L 0.25, pfet tt, 23 uA with the shift current
 xdriver_sink drive nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 4 nbias units
-xcomp_res stage1 comp_mid vss sky130_fd_pr__res_high_po w=0.35 l=4  $ 3.7 kOhm, near 1/gm of the driver
+xcomp_res stage1 comp_mid vss sky130_fd_pr__res_high_po w=0.35 l=3  $ 2.8 kOhm, near 1/gm of the driver
 xcc comp_mid drive sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ 6 pF, margin at Cd = 0
 * The loop now holds the driver output at a few ohms, so R1 would see no source
 * resistance. The series resistor restores the 8 kOhm that the shaper was sized for,
@@ -51,11 +52,11 @@ xoutput_res drive csa_out vss sky130_fd_pr__res_high_po w=1.41 l=34.5  $ 8 kOhm
 xfs_output drive fs csa_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ below 1 kOhm at 0.65 V
 
 * CASCODE BIAS
-* Each cascode gate is a diode at the cascode's current density standing on a poly
-* resistor, so the folding nodes sit 5 uA times R_n above vss.
+* Each cascode gate is a diode standing on a poly resistor, so the folding nodes sit
+* 5 uA times R_n above vss.
 xbias_nsource cascode_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
-xbias_ndiode cascode_n cascode_n cascode_n_foot vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ half the NMOS cascode
-xbias_nres cascode_n_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=80  $ 80 kOhm, folding nodes at 0.4 V
+xbias_ndiode cascode_n cascode_n cascode_n_foot vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ near the cascode's density, and the unit of the Rf replica taps
+xbias_nres cascode_n_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=97.2  $ 96 kOhm, folding nodes at 0.5 V
 xbias_psink cascode_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ one nbias unit
 xbias_pdiode cascode_p cascode_p cascode_p_head vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ half the PMOS cascode
 xbias_pres vdd cascode_p_head vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kOhm, 0.36 V across each load
@@ -73,8 +74,8 @@ xcf in drive sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ Cf 0.85 pF with its edg
 xrf shift feedback_gate in vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak inversion, same as the replica
 xshift_res drive shift vss sky130_fd_pr__res_high_po w=0.35 l=94  $ 100 kOhm, 0.3 V at 3 uA
 xshift_cap drive shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
-xshift_sink shift sink_gate shift_foot vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ same as the sink reference
-xshift_sink_res shift_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kOhm, 0.24 V drop
+xshift_sink shift sink_gate shift_foot vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
+xshift_sink_res shift_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=92  $ 98 kOhm, 3.3 uA
 xreset shift fs in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast-settle switch
 xreset_dummy in fs_b in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half the switch
 
@@ -164,8 +165,8 @@ cwire_stage1 stage1 vss 8f
 cwire_comp_mid comp_mid vss 3f
 cwire_shift shift vss 4f
 cwire_tail tail vss 10f
-cwire_fold_out fold_out vss 6f
-cwire_fold_mirror fold_mirror vss 6f
+cwire_fold_out fold_out vss 10f
+cwire_fold_mirror fold_mirror vss 10f
 cwire_mirror mirror vss 4f
 cwire_head_out head_out vss 2f
 cwire_head_mirror head_mirror vss 2f
