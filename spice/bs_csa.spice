@@ -70,7 +70,7 @@ xbias_pres vdd cascode_p_head vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kO
 * puts a pole near 100 kHz inside the loop of the two-stage amplifier. The capacitor
 * across the shift resistor adds a zero well below crossover, so the loop settles on
 * 20 pF instead of cycling.
-xcf in drive sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ Cf 0.85 pF with its edge, centres the gain over the corners now that the strip keeps its charge
+xcf in drive sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ Cf 0.87 pF with its edge, centres the gain over the corners now that the strip keeps its charge
 xrf shift feedback_gate in vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak inversion, same as the replica
 xshift_res drive shift vss sky130_fd_pr__res_high_po w=0.35 l=94  $ 100 kOhm, 0.3 V at 3 uA
 xshift_cap drive shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
