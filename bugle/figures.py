@@ -194,6 +194,20 @@ def inject(folder, log):
     return lines
 
 
+def charge(folder, log):
+    (t_hit, hit_charge), = hits(log, 1)
+    gains = {}
+    for strip in ("0p", "10p", "20p"):
+        wave = read_wrdata(folder / f"charge_{strip}.dat", ["shout"])
+        height, _ = measure.pulse(wave["x"], wave["shout"], t_hit, PULSE_WINDOW)
+        gains[strip] = measure.gain_mv_fc(height, hit_charge)
+    lines = [(f"gain_{strip}_mv_fc", gain) for strip, gain in gains.items()]
+    # charge left on the strip, against the same hit with no strip bonded
+    lines += [(f"loss_{strip}_pct", (1 - gains[strip] / gains["0p"]) * 100)
+              for strip in ("10p", "20p")]
+    return lines
+
+
 def power(folder, log):
     window = read_scalars(log, ["from_time", "to_time", "supply"])
     wave = read_wrdata(folder / "power.dat", ["supply_current"])
@@ -207,14 +221,15 @@ def power(folder, log):
 
 def stability(folder, log):
     lines = []
-    for name, label in (("csa_10p", "csa_pm_deg"), ("csa_1p", "csa_pm_small_deg"),
-                        ("csa_0p", "csa_pm_small_deg")):
-        data = read_wrdata_complex(folder / f"{name}.dat", ["csa_out"])
-        # the bench drives IN with 1 A of AC current, so csa_out is the transimpedance
-        ideal = measure.ideal_transimpedance(data["x"], data["csa_out"], 20e3)
+    for name, label in (("csa_20p", "csa_pm_deg"), ("csa_10p", "csa_pm_deg"),
+                        ("csa_1p", "csa_pm_small_deg"), ("csa_0p", "csa_pm_small_deg")):
+        data = read_wrdata_complex(folder / f"{name}.dat", ["drive"])
+        # the bench drives IN with 1 A of AC current, so the driver output is the
+        # transimpedance
+        ideal = measure.ideal_transimpedance(data["x"], data["drive"], 20e3)
         # the phase is read from a decade above the fit, where the fit itself no longer
         # sets it
-        crossing, margin = measure.phase_margin(data["x"], data["csa_out"], ideal, 200e3)
+        crossing, margin = measure.phase_margin(data["x"], data["drive"], ideal, 200e3)
         lines += [(label, margin), (label.replace("pm_", "unity_").replace("_deg", "_mhz"),
                                     crossing / 1e6)]
     data = read_wrdata_complex(folder / "shaper.dat", ["shout", "csa_out"])
@@ -271,7 +286,8 @@ def imbalance(folder, log):
 
 
 # benches whose deck picks TS from the tester's reading
-PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "baseline", "inject", "stability"}
+PICKED = {"chain", "pulse", "linearity", "noise", "wakeup", "baseline", "inject", "stability",
+          "charge"}
 
 
 def check_pick(log):
@@ -283,7 +299,7 @@ def check_pick(log):
 
 BENCHES = {name: globals()[name] for name in
            ("chain", "pulse", "linearity", "noise", "wakeup", "baseline", "startup", "inject",
-            "power", "stability", "imbalance", "csa_alone", "shaper_alone")}
+            "power", "stability", "imbalance", "charge", "csa_alone", "shaper_alone")}
 
 
 def main(argv=None):
