@@ -29,8 +29,8 @@ layout: $(STAMP)
 # Magic's extraction with each device's fingers merged back into one instance, so a
 # transient evaluates each transistor once; every wiring capacitance stays
 extracted: layout
-	signoff extract $(CONFIG) $(DRAWN)
 	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml -D merged= $$cell || exit 1; \
 	  $(PYTHON) layout/reduce.py $$cell build/extracted/$$cell.spice spice/$$cell.spice \
 	    build/extracted/$${cell}_merged.spice || exit 1; \
 	done
@@ -43,7 +43,7 @@ bench: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every configuration, whole; the last line of each is the verdict
-signoff: $(STAMP) gmid
+signoff: $(STAMP) gmid extracted
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; \
 	done; echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -306,6 +306,7 @@ class Block:
         spined += [net for net in reversed(outer) if net in count]
         spine_x = {net: -1.0 - SPINE_PITCH * index for index, net in enumerate(spined)}
         reach = {}
+        named = set()
         for net, y, x0, x1 in self.tracks:
             if net in spine_x:
                 x0 = spine_x[net]
@@ -313,6 +314,11 @@ class Block:
                 low, high = reach.get(net, (y, y))
                 reach[net] = (min(low, y), max(high, y))
             rect(self.cell, "met2", x0 - 0.185, y - TRACK / 2, x1 + 0.16, y + TRACK / 2)
+            # an inner net keeps its schematic name in the extracted netlist, where the
+            # finger merge looks for it
+            if net not in self.ports and net not in named:
+                named.add(net)
+                label(self.cell, "met2", net, (x0 + x1) / 2, y)
         for net, (y0, y1) in reach.items():
             sx = spine_x[net]
             rect(self.cell, "met3", sx - SPINE / 2, min(y0 - 0.2, y1 - 0.4), sx + SPINE / 2,
@@ -858,6 +864,9 @@ SHAPER_MATCHED = [
 ]
 SHAPER_STACKS = []
 SHAPER_OUTER = ["x", "vss"]
+# C1 and C2 with their TS parts in one array, so the gain C1/C2 rests on matched units
+SHAPER_ARRAYS = [["xc1", "xc2", "xc1_ts", "xc2_ts"]]
+CSA_ARRAYS = [["xcf"]]
 
 
 def main(argv=None):
@@ -867,12 +876,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    plans = {"bs_csa": (CSA_MATCHED, CSA_STACKS, CSA_OUTER),
-             "bs_shaper": (SHAPER_MATCHED, SHAPER_STACKS, SHAPER_OUTER)}
+    plans = {"bs_csa": (CSA_MATCHED, CSA_STACKS, CSA_OUTER, CSA_ARRAYS),
+             "bs_shaper": (SHAPER_MATCHED, SHAPER_STACKS, SHAPER_OUTER, SHAPER_ARRAYS)}
     for name in args.cells:
         library = gdstk.Library(unit=1e-6, precision=5e-9)
-        matched, stacks, outer = plans[name]
-        build(library, name, ROOT / "spice" / f"{name}.spice", matched, stacks, outer)
+        matched, stacks, outer, arrays = plans[name]
+        build(library, name, ROOT / "spice" / f"{name}.spice", matched, stacks, outer, arrays)
         library.write_gds(out / f"{name}.gds")
         print(f"wrote {out / name}.gds")
     return 0

@@ -70,7 +70,7 @@ xbias_pres vdd cascode_p_head vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kO
 * puts a pole near 100 kHz inside the loop of the two-stage amplifier. The capacitor
 * across the shift resistor adds a zero well below crossover, so the loop settles on
 * 20 pF instead of cycling.
-xcf in drive sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ Cf 0.87 pF with its edge, centres the gain over the corners now that the strip keeps its charge
+xcf_1 in drive sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ Cf 0.87 pF with its edge, one unit inside a dummy ring; centres the gain over the corners now that the strip keeps its charge
 xrf shift feedback_gate in vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak inversion, same as the replica
 xshift_res drive shift vss sky130_fd_pr__res_high_po w=0.35 l=94  $ 100 kOhm, 0.3 V at 3 uA
 xshift_cap drive shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
@@ -156,25 +156,4 @@ xoff_head_mirror head_mirror pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=
 xoff_cascode_p cascode_p pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_tap replica_tap pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, on a 100 nA node
 
-* WIRE LOADS
-cwire_in in vss 22f
-cwire_reference reference vss 6f
-cwire_csa_out csa_out vss 10f
-cwire_drive drive vss 25f
-cwire_stage1 stage1 vss 8f
-cwire_comp_mid comp_mid vss 3f
-cwire_shift shift vss 4f
-cwire_tail tail vss 10f
-cwire_fold_out fold_out vss 10f
-cwire_fold_mirror fold_mirror vss 10f
-cwire_mirror mirror vss 4f
-cwire_head_out head_out vss 2f
-cwire_head_mirror head_mirror vss 2f
-cwire_sink_gate sink_gate vss 6f
-cwire_cascode_n cascode_n vss 4f
-cwire_cascode_p cascode_p vss 4f
-cwire_feedback_gate feedback_gate vss 3f
-cwire_precharge_gate precharge_gate vss 2f
-cwire_replica_tap replica_tap vss 3f
-cwire_return_gate return_gate vss 2f
 .ends bs_csa

@@ -14,23 +14,63 @@ xts_inv_p ts_b ts vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.5
 * since any charge left on it comes out as a slow pulse at SHOUT.
 xr1 csa_out r1_tap vss sky130_fd_pr__res_high_po w=1.41 l=300.2  $ 69.7 kOhm, with the CSA's 8 kOhm sets the peaking time
 xr1_end r1_tap input vss sky130_fd_pr__res_high_po w=1.41 l=13  $ 3 kOhm left during FS
-xc1 input x sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ C1 20 pF
+xc1_1 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ C1 20.9 pF, 24 units of the Cf size, matched to C2 in one array with a dummy ring
+xc1_2 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_3 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_4 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_5 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_6 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_7 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_8 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_9 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_10 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_11 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_12 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_13 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_14 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_15 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_16 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_17 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_18 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_19 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_20 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_21 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_22 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_23 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_24 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 xfs_r1 csa_out fs r1_tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ shorts R1 during FS, csa_out near 0.65 V
 
 * FEEDBACK
-xc2 x shout sky130_fd_pr__cap_mim_m3_1 w=60.8 l=60.8  $ C2 7.4 pF, sets the gain C1/C2 so the chain lands near 1.18 mV/fC
+xc2_1 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ C2 7.8 pF, 9 units; the gain C1/C2 puts the chain near 1.18 mV/fC
+xc2_2 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc2_3 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc2_4 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc2_5 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc2_6 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc2_7 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc2_8 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc2_9 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=156.5  $ Rp 36.4 kOhm, R2 is 6 times Rp, 218 kOhm
 
 * PEAKING TIME SELECT
 * A third more C1 and C2 is switched in at X, which holds still at vref_sh, so the
 * switches carry signal at one fixed voltage. A third rather than 31% makes up for the
 * OTA's fixed delay. Unused, each part is shorted on itself.
-xc1_ts input c1_ts sky130_fd_pr__cap_mim_m3_1 w=57.4 l=57.4  $ a third of C1
+xc1_ts_1 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ a third of C1, 8 units
+xc1_ts_2 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_ts_3 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_ts_4 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_ts_5 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_ts_6 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_ts_7 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_ts_8 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 xts_c1_n c1_ts ts x vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ 8 reference gates, X sits in the dead band
 xts_c1_p c1_ts ts_b x vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 8 reference gates
 xts_c1_off_n c1_ts ts_b input vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries no signal
 xts_c1_off_p c1_ts ts input vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ carries no signal
-xc2_ts shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=35.0 l=35.0  $ a third of C2
+xc2_ts_1 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ a third of C2, 3 units
+xc2_ts_2 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc2_ts_3 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 xts_c2_n c2_ts ts x vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 4 reference gates
 xts_c2_p c2_ts ts_b x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ 4 reference gates
 xts_c2_off_n c2_ts ts_b shout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries no signal
@@ -134,40 +174,4 @@ xoff_fold fold pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 a
 xoff_follow follow pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_drive_top drive_top pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 
-* WIRE LOADS
-cwire_x x vss 12f
-cwire_shout shout vss 15f
-cwire_input input vss 10f
-cwire_mirror_in mirror_in vss 6f
-cwire_follow follow vss 5f
-cwire_out_diode out_diode vss 4f
-cwire_stage1 stage1 vss 5f
-cwire_fold fold vss 4f
-cwire_tail tail vss 3f
-cwire_comp comp vss 3f
-cwire_add_gate add_gate vss 4f
-cwire_drive_top drive_top vss 3f
-cwire_sink_drain sink_drain vss 4f
-cwire_fs_rp fs_rp vss 2f
-cwire_c1_ts c1_ts vss 6f
-cwire_c2_ts c2_ts vss 4f
-cwire_boost boost vss 2f
-cwire_sink_foot sink_foot vss 2f
-cwire_add_diode_top add_diode_top vss 2f
-cwire_add_top add_top vss 2f
-cwire_cancel_top cancel_top vss 2f
-cwire_out_foot out_foot vss 2f
-cwire_od_foot0 od_foot0 vss 1f
-cwire_od_foot1 od_foot1 vss 1f
-cwire_od_foot2 od_foot2 vss 1f
-cwire_od_foot3 od_foot3 vss 1f
-cwire_od_foot4 od_foot4 vss 1f
-cwire_od_foot5 od_foot5 vss 1f
-cwire_fvf_foot0 fvf_foot0 vss 1f
-cwire_fvf_foot1 fvf_foot1 vss 1f
-cwire_fvf_foot2 fvf_foot2 vss 1f
-cwire_fvf_foot3 fvf_foot3 vss 1f
-cwire_fvf_foot4 fvf_foot4 vss 1f
-cwire_add_foot0 add_foot0 vss 1f
-cwire_add_foot1 add_foot1 vss 1f
 .ends bs_shaper
