@@ -183,3 +183,81 @@ mismatch samples at tt. The baseline, not the gain, sets every late figure.
   the loop gain rises with the feedback factor; no run has split it out yet. The project
   row holds the difference within 10%, so a tester that calibrates on bare parts must
   allow for it.
+
+## Noise revision
+
+The first channel read 731 e at tt and 812 e at ss_hot (noise bench, schematic). The bench
+now splits the ENC into three bands and by block from the per-device integrated noise,
+which showed where it came from.
+
+- **Bias flicker at SHOUT.** The SHOUT level and the current left at X followed the bias
+  currents, so the flicker of the bias core reached SHOUT with the DC gain R2. The bias now
+  runs four cores in parallel with paired output diodes, and the demagnifier's standing
+  currents are poly-degenerated nbias units. The bias share fell from 391 e to about 90 e
+  at tt. Larger filter capacitors on pbias and nbias were tried as well and removed again,
+  because they slowed the wake-up more than they cut the noise.
+- **Demagnifier noise.** The undegenerated output mirror gave more than the noise of a
+  plain R2. A demagnification of six with an add source, each unit on its own poly foot,
+  brought the shaper share from 467 e to about 370 e at tt.
+- **Where it stands.** With the CSA driver in, the noise bench reads 498 e at tt and 544 e
+  at ss_hot (schematic). The two pair devices of the CSA (181 and 173 e), the shaper pair
+  (149 and 129 e) and R1 (136 e) lead. The band above 1 MHz (264 e at tt) scales with Cc
+  and CL of the shaper OTA: Cc of 32 pF and CL of 24 pF gave 452 e at tt but slowed the
+  wake-up at ss_hot, so they were not kept.
+
+## Charge on the strip
+
+- **Loaded gain of the CSA.** The folded cascode drove R1 directly, so its gain in the
+  signal band was about gm R1, or 125, and the 10-MIP peak was 13% lower on 20 pF than with
+  no strip. A common-source PMOS driver after the folded cascode lifts the loaded gain.
+  The charge bench then reads a loss of -1.3 to 0.6% on 20 pF over the five corners
+  (schematic). The loop drives R1 through 8 kOhm of poly in series, which keeps the
+  peaking time that the shaper was sized for, and that resistor is shorted while FS is
+  high so that C1 follows the driver.
+- **Margin at small strips.** A nulling resistor of 2.8 kOhm with a 6 pF Miller capacitor
+  holds the phase margin above 60 degrees at Cd = 1 pF on the schematic.
+
+## References at the FS release
+
+- **Own taps made it worse.** Driving vref_sh and vref_csa from their own divider taps
+  during FS, in place of the fast copy divider, and also moving the PMOS wells to the tap,
+  and splitting the divider in two tables, each slowed the wake-up. All three were
+  reverted, and the wakeup and baseline benches now print each reference's error held at
+  the end of FS and after the release.
+- **Leakage at ff_hot.** vref_sh sits 15 to 17 mV high at the end of FS at ff_hot (baseline
+  bench, eight samples, schematic). The cause is the leakage of the off bypass of the copy
+  divider, whose gate is at 0 V after FS, through the 36 MOhm filter chain.
+- **Baseline error at 10 us by cause.** Each cause was switched off alone in debug copies
+  of the baseline bench (schematic, own-tap variant of the bias, nominal), and the table
+  holds the change of the baseline at 10 us. The sum exceeds the 1 mV at every corner, so
+  the wake-up rows stay open.
+
+| cause at 10 us | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| leakage takeover, with the junctions on IN | -0.46 mV | -0.50 mV | -0.55 mV |
+| imbalance of the current cancelled at X | 0 | +0.01 mV | -0.25 mV |
+| references at the FS release | -0.38 mV | +0.73 mV | +0.25 mV |
+| switch charge and the rest | -0.21 mV | -0.64 mV | -0.40 mV |
+
+## Shaper wake-up
+
+- **Follower slew at ss_hot.** At PE rise the flipped voltage follower and its copy
+  (w = 8, l = 4, 0.53 uA) slew while they charge Cc, CL and C2, some 47 pC, so the shaper
+  alone took more than 10 us at ss_hot. A narrower follower with the zero resistor opened
+  and the compensation node tied to vss while PE is low brought the shaper's part to
+  3.85 us at ss_hot in a block run, for 1.2% less gain at tt.
+- **Start-up of the bias.** While SHOUT precharges, nbias wanders, and the start-up bench
+  reads 2.88 us at ss_cold and 2.46 us at ss_hot against 2 us (schematic).
+
+## Layout
+
+- **Fingers extracted one by one.** Magic extracts every finger as its own transistor, so
+  the raw extracted netlist ran 25 times slower than the schematic. The merge script joins
+  the fingers of each schematic device into one instance and keeps every wiring
+  capacitance. Inner nets carry a label on their first track, since the merge finds
+  devices by their nets and Magic names an unlabelled net by its position.
+- **MIM top plate.** A full met4 sheet over a MIM added Magic's met4 to met3 overlap,
+  some 4.5% of the capacitor, although capm shields it. The top plate is now reached by
+  met4 strips at a 4 um pitch, which halves it (845 to 428 fF on a 100 um square).
+- **Long resistors.** A resistor longer than 120 um is drawn as series segments, which
+  LVS merges again.
