@@ -4,7 +4,7 @@ BENCH ?= chain
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all deps gmid test bench layout extracted plots signoff clean
+.PHONY: all deps gmid test bench layout extracted plots signoff crossings rc-case clean
 
 all: test signoff
 
@@ -37,6 +37,15 @@ extracted: layout
 
 plots: layout
 	$${PYTHON_EXE:-python3} layout/plot.py $(DRAWN)
+
+# OUTSIDE CI
+# each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+crossings: $(STAMP) extracted
+	$(PYTHON) tools/crossings.py
+
+# the shaper's RC at 0.87 and 0.96 of nominal on a patched copy, into doc/rc_case.md
+rc-case: $(STAMP)
+	$(PYTHON) tools/rc_case.py
 
 # one bench at one corner, while designing
 bench: $(STAMP)
