@@ -239,6 +239,31 @@ which showed where it came from.
 | references at the FS release | -0.38 mV | +0.73 mV | +0.25 mV |
 | switch charge and the rest | -0.21 mV | -0.64 mV | -0.40 mV |
 
+- **Held error against the step at release.** An operating point with 0.5 nA forced
+  into vref_sh moved it by 17.45 mV but SHOUT by only 0.04 mV, so the error held at the
+  end of FS matters little. What reaches SHOUT is a move of vref_sh after the shaper's
+  hold switch opens. Holding the bypasses 0.6 us past FS brought vref_sh within 0.2 mV
+  nominally, but in mismatch samples vref_sh then stepped by up to 8 mV after the hold
+  had opened and SHOUT tails reached +95 mV. The bypasses open on FS again.
+- **Bypass leakage fixed.** The bypass is now two switches in series whose middle node is
+  tied to the unfiltered tap after FS, with the inner switch's body on that node. The
+  vref_sh error at ff_hot went from +16 mV to -0.03 mV (baseline bench, schematic).
+- **Copy divider of repeated units.** The fast divider is 32 units of the slow string, so
+  the taps agree within 3 uV with FS high in DC at ss_hot. The single slow unit still
+  spreads vref_sh by about 2 mV over the mismatch samples.
+- **Load at FS fall.** At ss_hot the shaper's hold switch still carries about 3.7 uA when
+  FS falls, through about 1 kOhm of fast divider and the bypasses, which leaves vref_sh
+  6 to 9.5 mV low. It is the shaper still settling, not a ratio error.
+- **nbias during FS.** The shaper's precharge moved the bias node drive_n by -2.6 to
+  +1.5 mV through 5 kOhm, and the FS edges put +1.5 mV behind the nbias filter, so the
+  start-up bench read 2.88 us at ss_cold. Fourteen repeated output units switch in on
+  drive_n during FS, the nbias bypass is 8 um wide and held for 0.6 us after FS. The
+  start-up bench then read 0.98, 1.26, 1.37, 0.78 and 0.84 us (tt, ss_cold, ss_hot,
+  ff_cold, ff_hot, schematic). Four permanent diode units, or six switched ones, were
+  tried first and left ss_cold near 2.8 us.
+- **Saving device currents.** `save @m...[id]` placed before `reset` is dropped without an
+  error, and the vector keeps its operating-point value. Such saves go after `reset`.
+
 ## Shaper wake-up
 
 - **Follower slew at ss_hot.** At PE rise the flipped voltage follower and its copy
@@ -246,8 +271,6 @@ which showed where it came from.
   alone took more than 10 us at ss_hot. A narrower follower with the zero resistor opened
   and the compensation node tied to vss while PE is low brought the shaper's part to
   3.85 us at ss_hot in a block run, for 1.2% less gain at tt.
-- **Start-up of the bias.** While SHOUT precharges, nbias wanders, and the start-up bench
-  reads 2.88 us at ss_cold and 2.46 us at ss_hot against 2 us (schematic).
 
 ## Layout
 
