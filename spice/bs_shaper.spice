@@ -91,9 +91,12 @@ xsink_r sink_foot vss vss sky130_fd_pr__res_high_po w=2.85 l=20  $ 2.4 kOhm, 90 
 xsink_run_n sink_drain fs_b shout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ SHOUT sits near the dead band, so a wide gate
 xsink_run_p sink_drain fs shout vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ twice the NMOS half
 xsink_idle sink_drain fs vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ takes the sink current during FS
-xrz stage1 comp vss sky130_fd_pr__res_high_po w=0.35 l=3.4  $ 4 kOhm, moves the zero left, 56 deg at ff_hot
-xcc comp shout sky130_fd_pr__cap_mim_m3_1 w=89.5 l=89.5  $ 16 pF, sets the OTA's noise bandwidth
-xcl shout vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2  $ 8 pF, holds the output stage's noise
+* Rz is opened and comp tied to vss while PE is low, so Cc wakes near its final charge
+* and the follower does not have to move it by 2 V.
+xrz_run stage1 pe rz_top vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ about 150 Ohm at stage1, small against Rz
+xrz rz_top comp vss sky130_fd_pr__res_high_po w=0.35 l=3.4  $ 4 kOhm, moves the zero left
+xcc comp shout sky130_fd_pr__cap_mim_m3_1 w=126.5 l=126.5  $ 32 pF, sets the OTA's noise bandwidth
+xcl shout vss sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5  $ 24 pF, holds the output stage's noise
 
 * FAST SETTLE
 * While FS is high the output stage is cut off, X is held at vref_sh and SHOUT is
@@ -106,6 +109,10 @@ xfold_boost_switch fold fs boost vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=
 xfold_boost_idle boost fs_b vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps the boost conducting after FS, so nbias sees no step
 xfs_stage1_n stage1 fs fold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds stage1 at the balance point
 xfs_stage1_p stage1 fs_b fold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ pulls stage1 down from vdd at power-up
+* The follower alone slews SHOUT's 50 pF at PE rise, which drags vref_sh through C2
+* for 2 us. A wide copy on the follow gate adds its current while FS is high.
+xfollow_boost mirror_in follow boost_top vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 4 at L 1, pfet ss_hot, 100 uA
+xfollow_boost_run boost_top fs_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ on during FS only
 xfs_rp_r shout fs_rp vss sky130_fd_pr__res_high_po w=0.35 l=4  $ 4.9 kOhm, isolates the follower from the load
 xfs_rp_n fs_rp fs mirror_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ near the baseline
 xfs_rp_p fs_rp fs_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ near the baseline
@@ -165,6 +172,7 @@ xcancel x add_gate cancel_top vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=1.74 a
 xcancel_r vdd cancel_top vss sky130_fd_pr__res_high_po w=0.35 l=760  $ 4 times add_diode_r, less 12% for the drain voltage of the cancelling source
 
 * POWER DOWN
+xoff_comp comp pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tie
 xoff_shout shout pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tie
 xoff_tail tail pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_out_diode out_diode pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
