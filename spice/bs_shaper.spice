@@ -100,22 +100,20 @@ xcl shout vss sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5  $ 24 pF, holds the out
 
 * FAST SETTLE
 * While FS is high the output stage is cut off, X is held at vref_sh and SHOUT is
-* pulled to mirror_in through 5 kOhm, so C1 and C2 charge to their final voltages.
+* pulled to mirror_in through 1.2 kOhm, so C1 and C2 charge to their final voltages.
 * Stage1 is held at fold, so the output stage returns at its own balance when FS falls.
+* Any current added to fold during FS moves that balance and leaves a step at X.
 xfs_x_n x fs vref_sh vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 8 reference gates, charges C1 and C2 in 0.3 us
 xfs_x_p x fs_b vref_sh vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56  $ 8 reference gates
-xfold_boost boost nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ 2 nbias units, keep fold low against the Miller current
-xfold_boost_switch fold fs boost vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ on during FS only
-xfold_boost_idle boost fs_b vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps the boost conducting after FS, so nbias sees no step
-xfs_stage1_n stage1 fs fold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds stage1 at the balance point
+xfs_stage1_n stage1 fs fold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ holds stage1 at the balance point and carries Cc's charge
 xfs_stage1_p stage1 fs_b fold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ pulls stage1 down from vdd at power-up
 * The follower alone slews SHOUT's 50 pF at PE rise, which drags vref_sh through C2
-* for 2 us. A wide copy on the follow gate adds its current while FS is high.
+* for 2 us. A wide device on the follow gate adds its current while FS is high.
 xfollow_boost mirror_in follow boost_top vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ gm/ID 4 at L 1, pfet ss_hot, 100 uA
 xfollow_boost_run boost_top fs_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ on during FS only
-xfs_rp_r shout fs_rp vss sky130_fd_pr__res_high_po w=0.35 l=4  $ 4.9 kOhm, isolates the follower from the load
-xfs_rp_n fs_rp fs mirror_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ near the baseline
-xfs_rp_p fs_rp fs_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ near the baseline
+xfs_rp_r shout fs_rp vss sky130_fd_pr__res_high_po w=1.41 l=4  $ 1.2 kOhm, isolates the follower from the load
+xfs_rp_n fs_rp fs mirror_in vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ near the baseline, in the dead band
+xfs_rp_p fs_rp fs_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ near the baseline, in the dead band
 
 * DEMAGNIFIER
 * A flipped voltage follower holds mirror_in, the baseline, at the source-gate voltage
