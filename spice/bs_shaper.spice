@@ -77,26 +77,26 @@ xts_c2_off_n c2_ts ts_b shout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xts_c2_off_p c2_ts ts shout vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ carries no signal
 
 * OTA
-xpair_x fold x tail vss sky130_fd_pr__nfet_01v8 w=96 l=3 nf=96 ad=27.84 as=27.84 pd=247.68 ps=247.68  $ gm/ID 20 at L 3, nfet tt, 14.4 uA; 288 um2 for flicker
-xpair_ref stage1 vref_sh tail vss sky130_fd_pr__nfet_01v8 w=96 l=3 nf=96 ad=27.84 as=27.84 pd=247.68 ps=247.68  $ as pair_x
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ 6 nbias units, 29 uA
-xload_diode fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ gm/ID 10 at L 2, pfet tt; no room for degeneration above fold
-xload stage1 fold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ gm/ID 10 at L 2, pfet tt
-xdrive shout stage1 drive_top vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=72 ad=20.88 as=20.88 pd=185.76 ps=185.76  $ 3 loads, 37 uA at the balance of stage1
-xdrive_run drive_top fs vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ off during FS, 4 mV at 30 uA
+xpair_x fold x tail vss sky130_fd_pr__nfet_01v8 w=144 l=3 nf=144 ad=41.76 as=41.76 pd=371.52 ps=371.52  $ gm/ID 20 at L 3, nfet tt, 21.7 uA; 432 um2 for flicker
+xpair_ref stage1 vref_sh tail vss sky130_fd_pr__nfet_01v8 w=144 l=3 nf=144 ad=41.76 as=41.76 pd=371.52 ps=371.52  $ as pair_x
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44  $ 9 nbias units, 43 uA, for in-band noise at the larger Cc
+xload_diode fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=36 ad=10.44 as=10.44 pd=92.88 ps=92.88  $ gm/ID 10 at L 2, pfet tt; no room for degeneration above fold
+xload stage1 fold vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=36 ad=10.44 as=10.44 pd=92.88 ps=92.88  $ gm/ID 10 at L 2, pfet tt
+xdrive shout stage1 drive_top vdd sky130_fd_pr__pfet_01v8 w=108 l=2 nf=108 ad=31.32 as=31.32 pd=278.64 ps=278.64  $ 3 loads, 55 uA at the balance of stage1
+xdrive_run drive_top fs vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96  $ off during FS, 4 mV at 55 uA
 * The sink is steered to vdd during FS rather than cut off, so its channel charge
 * never moves and nbias sees no step when FS falls.
-xsink sink_drain nbias sink_foot vss sky130_fd_pr__nfet_01v8 w=52 l=2 nf=52 ad=15.08 as=15.08 pd=134.16 ps=134.16  $ class-A sink, 37 uA for Rp and the load at 100 MIPs
-xsink_r sink_foot vss vss sky130_fd_pr__res_high_po w=2.85 l=20  $ 2.4 kOhm, 90 mV, halves the sink's noise current
+xsink sink_drain nbias sink_foot vss sky130_fd_pr__nfet_01v8 w=78 l=2 nf=78 ad=22.62 as=22.62 pd=201.24 ps=201.24  $ class-A sink, 55 uA; at 37 uA the drive nearly cut off at 100 MIPs and the loop rang on CL
+xsink_r sink_foot vss vss sky130_fd_pr__res_high_po w=4.28 l=20  $ 1.6 kOhm, 90 mV, halves the sink's noise current
 xsink_run_n sink_drain fs_b shout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ SHOUT sits near the dead band, so a wide gate
 xsink_run_p sink_drain fs shout vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ twice the NMOS half
 xsink_idle sink_drain fs vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ takes the sink current during FS
 * Rz is opened and comp tied to vss while PE is low, so Cc wakes near its final charge
 * and the follower does not have to move it by 2 V.
 xrz_run stage1 pe rz_top vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ about 150 Ohm at stage1, small against Rz
-xrz rz_top comp vss sky130_fd_pr__res_high_po w=0.35 l=3.4  $ 4 kOhm, moves the zero left
-xcc comp shout sky130_fd_pr__cap_mim_m3_1 w=126.5 l=126.5  $ 32 pF, sets the OTA's noise bandwidth
-xcl shout vss sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5  $ 24 pF, holds the output stage's noise
+xrz rz_top comp vss sky130_fd_pr__res_high_po w=0.35 l=2.2  $ 2.7 kOhm, moves the zero left
+xcc comp shout sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5  $ 24 pF, sets the OTA's noise bandwidth; more slows the peak at ss_hot
+xcl shout vss sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5  $ 24 pF, holds the output stage's noise floor above 1 MHz
 
 * FAST SETTLE
 * While FS is high the output stage is cut off, X is held at vref_sh and SHOUT is
