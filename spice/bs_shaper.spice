@@ -112,8 +112,8 @@ xfs_stage1_p stage1 fs_b fold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.5
 xfollow_boost mirror_in follow boost_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ gm/ID 4 at L 1, pfet ss_hot, 25 uA; wider moves the follow gate so far that FS release dips the baseline
 xfollow_boost_run boost_top fs_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ on during FS only
 xfs_rp_r shout fs_rp vss sky130_fd_pr__res_high_po w=1.41 l=4  $ 1.2 kOhm, isolates the follower from the load
-xfs_rp_n fs_rp fs mirror_in vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ near the baseline, in the dead band
-xfs_rp_p fs_rp fs_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ near the baseline, in the dead band
+xfs_rp_n fs_rp fs mirror_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ near the baseline; wider switches dip the baseline by their charge when FS falls
+xfs_rp_p fs_rp fs_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ near the baseline; wider switches dip the baseline by their charge when FS falls
 
 * DEMAGNIFIER
 * A flipped voltage follower holds mirror_in, the baseline, at the source-gate voltage
