@@ -107,8 +107,8 @@ xfs_x_n x fs vref_sh vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.
 xfs_x_p x fs_b vref_sh vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56  $ 8 reference gates
 xfs_stage1_n stage1 fs fold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ holds stage1 at the balance point and carries Cc's charge
 xfs_stage1_p stage1 fs_b fold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ pulls stage1 down from vdd at power-up
-* The follower alone slews SHOUT's 50 pF at PE rise, which drags vref_sh through C2
-* for 2 us. A wide device on the follow gate adds its current while FS is high.
+* The follower alone slews SHOUT's load at PE rise, which drags vref_sh through C2
+* for 2 us. A short device on the follow gate adds its current while FS is high.
 xfollow_boost mirror_in follow boost_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ gm/ID 4 at L 1, pfet ss_hot, 25 uA; wider moves the follow gate so far that FS release dips the baseline
 xfollow_boost_run boost_top fs_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ on during FS only
 xfs_rp_r shout fs_rp vss sky130_fd_pr__res_high_po w=1.41 l=4  $ 1.2 kOhm, isolates the follower from the load
