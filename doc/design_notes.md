@@ -264,13 +264,38 @@ which showed where it came from.
 - **Saving device currents.** `save @m...[id]` placed before `reset` is dropped without an
   error, and the vector keeps its operating-point value. Such saves go after `reset`.
 
-## Shaper wake-up
+## Shaper wake-up and noise
 
-- **Follower slew at ss_hot.** At PE rise the flipped voltage follower and its copy
-  (w = 8, l = 4, 0.53 uA) slew while they charge Cc, CL and C2, some 47 pC, so the shaper
-  alone took more than 10 us at ss_hot. A narrower follower with the zero resistor opened
-  and the compensation node tied to vss while PE is low brought the shaper's part to
-  3.85 us at ss_hot in a block run, for 1.2% less gain at tt.
+- **SHOUT slew at PE rise.** Cc was held at vdd while powered down, and the follower and
+  its copy (w = 8, l = 4, 0.53 uA) slewed alone through about 47 pC. Through C2 and the
+  hold at X this dragged vref_sh by up to 60 mV for 2 us at ss_hot. Rz is now opened and
+  comp tied to vss while PE is low, and a small boost device shares the follow gate during
+  FS.
+- **SHOUT approach through 4.9 kOhm.** With a larger Cc, stage1 was held only by a 1 um
+  switch, so comp drifted and SHOUT sat 9 mV low at FS release, an error that stays on C2
+  and decays with R2 C2. The FS path from SHOUT to the mirror input is now 1.2 kOhm and
+  the stage1 hold switch 8 um.
+- **Fold boost.** The fold boost put stage1 42 mV below its balance during FS, and X
+  stepped by 14 mV when FS fell. It was removed.
+- **Baseline dip at FS release.** A wide follower boost (W/L of 16) or four times wider FS
+  switches on the mirror input dipped the baseline by 12 to 16 mV at the release. The
+  boost is now W/L of 4 and the switches keep their first width. Fading the boost out
+  with an RC made the wake-up worse (8.9 us at ss_hot).
+- **Noise above 1 MHz.** Cc of 32 pF and CL of 24 pF cut the ENC to 438 e at tt, but the
+  OTA's bandwidth halved and the peaking reached 2.62 us at ss_hot, and 100 MIPs rang on
+  CL: the drive of the 37 uA class-A stage nearly cut off, the peaking read 1.3 us and the
+  gain 20% high at ff_cold. Shortening R1 by 5% gained only 0.04 us. Cc is now 24 pF with
+  the pair and tail at 1.5 times the current and the output stage at 55 uA, which keeps
+  the first bandwidth. The noise bench then read 453 e at tt and 491 e at ss_hot, with the
+  band above 1 MHz at 187 e (from 266) at tt (schematic).
+- **What is left of the shaper's noise.** At ss_hot R1 gives 127 e, the demagnifier about
+  170 e (xout 110 e, since its degeneration is only about 0.15 gm R at 90 nA and 0.18 V of
+  headroom stops a larger resistor, and the common-gate device 75 e) and the pair 77 and
+  74 e. The aim of 410 e at the worst corner is not reached.
+- **The shaper alone.** A debug deck of bias, shaper and buffer with csa_out ideal at its
+  level put the shaper's own wake-up at 3.3 us at ss_hot (from 5.5) and 5.5 us at tt
+  (from 3.7), where a dip of about 14 mV on the mirror input at FS release leaves a tail
+  of -3 mV.
 
 ## Layout
 
