@@ -25,6 +25,26 @@ xsink_source sink_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.3
 xsink_diode sink_gate sink_gate sink_diode_foot vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ 1/21 of a sink
 xsink_diode_res sink_diode_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ 21 times the sink resistor
 
+* SINK GATE BOOST
+* One pbias unit needs over a microsecond to lift the 9 pF of sink gates at ss_cold, and
+* until then the driver sink drags IN down through the level shift. Four copies of the
+* sink reference join the gate while FS is high. They stay on their own diode after FS,
+* so pbias and the sink gate see no step.
+xsink_boost_source_1 sink_boost pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xsink_boost_source_2 sink_boost pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xsink_boost_source_3 sink_boost pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xsink_boost_source_4 sink_boost pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xsink_boost_diode_1 sink_boost sink_boost sink_boost_foot_1 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
+xsink_boost_res_1 sink_boost_foot_1 vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ same as the sink reference resistor
+xsink_boost_diode_2 sink_boost sink_boost sink_boost_foot_2 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
+xsink_boost_res_2 sink_boost_foot_2 vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ same as the sink reference resistor
+xsink_boost_diode_3 sink_boost sink_boost sink_boost_foot_3 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
+xsink_boost_res_3 sink_boost_foot_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ same as the sink reference resistor
+xsink_boost_diode_4 sink_boost sink_boost sink_boost_foot_4 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
+xsink_boost_res_4 sink_boost_foot_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ same as the sink reference resistor
+xsink_boost_switch_n sink_boost fs sink_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate near 1.05 V, so a transmission gate
+xsink_boost_switch_p sink_boost fs_b sink_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS half
+
 * CASCODES AND LOAD
 xcascode_out stage1 cascode_n fold_out vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 19 at L 1, nfet tt, long for its flicker
 xcascode_mirror mirror cascode_n fold_mirror vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 19 at L 1, nfet tt
@@ -145,6 +165,7 @@ xoff_tail tail pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xoff_fold_out fold_out pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_fold_mirror fold_mirror pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_sink_gate sink_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_sink_boost sink_boost pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_cascode_n cascode_n pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_gate feedback_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, to keep leakage off the gate
 xoff_precharge precharge_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
