@@ -97,7 +97,7 @@ xshift_cap drive shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
 xshift_sink shift sink_gate shift_foot vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
 xshift_sink_res shift_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=92  $ 98 kOhm, 3.3 uA
 xreset shift fs in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast-settle switch
-xreset_dummy in fs_b in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half the switch
+xreset_dummy in fs_b in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as wide as the switch, most of whose charge lands on the strip at the FS edge
 
 * RF REPLICA
 * Stacks of single fingers keep the 1/10000 ratio free of threshold shifts with L,
