@@ -138,11 +138,12 @@ xreplica feedback_gate feedback_gate vref_csa vss sky130_fd_pr__nfet_01v8 w=0.5 
 xprecharge_source precharge_gate replica_tap vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ half the tap diode
 xprecharge precharge_gate precharge_gate shift vss sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=330 ad=95.7 as=95.7 pd=851.4 ps=851.4  $ wide enough that the precharge lands about 10 mV above the Rf gate
 * A second copy of the precharge current is mirrored down and drawn from the shift
-* node, so the shift is the same with FS high and low and csa_out does not step at
-* release.
+* node. The sink is one finger wider than its diode, so while FS is high, with both
+* copies boosted, the shift holds drive a few millivolts higher than it will need. Rf then
+* starts to carry the detector leakage when FS falls, instead of leaving it on Cf.
 xreturn_source return_gate replica_tap vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the precharge source
-xreturn_diode return_gate return_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ weak inversion
-xreturn_sink shift return_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ same as its diode
+xreturn_diode return_gate return_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ weak inversion, eight unit fingers
+xreturn_sink shift return_gate vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22  $ nine of the diode's fingers, an eighth over the precharge
 xprecharge_switch feedback_gate fs precharge_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, to keep its charge off the gate
 
 * REFERENCE FILTER
