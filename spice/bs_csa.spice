@@ -25,6 +25,26 @@ xsink_source sink_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.3
 xsink_diode sink_gate sink_gate sink_diode_foot vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ 1/21 of a sink
 xsink_diode_res sink_diode_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ 21 times the sink resistor
 
+* SINK GATE BOOST
+* One pbias unit needs over a microsecond to lift the 9 pF of sink gates at ss_cold, and
+* until then the driver sink drags IN down through the level shift. Four copies of the
+* sink reference join the gate while FS is high. They stay on their own diode after FS,
+* so pbias and the sink gate see no step.
+xsink_boost_source_1 sink_boost pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xsink_boost_source_2 sink_boost pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xsink_boost_source_3 sink_boost pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xsink_boost_source_4 sink_boost pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ one pbias unit
+xsink_boost_diode_1 sink_boost sink_boost sink_boost_foot_1 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
+xsink_boost_res_1 sink_boost_foot_1 vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ same as the sink reference resistor
+xsink_boost_diode_2 sink_boost sink_boost sink_boost_foot_2 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
+xsink_boost_res_2 sink_boost_foot_2 vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ same as the sink reference resistor
+xsink_boost_diode_3 sink_boost sink_boost sink_boost_foot_3 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
+xsink_boost_res_3 sink_boost_foot_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ same as the sink reference resistor
+xsink_boost_diode_4 sink_boost sink_boost sink_boost_foot_4 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
+xsink_boost_res_4 sink_boost_foot_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=301.7  $ same as the sink reference resistor
+xsink_boost_switch_n sink_boost fs sink_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate near 1.05 V, so a transmission gate
+xsink_boost_switch_p sink_boost fs_b sink_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS half
+
 * CASCODES AND LOAD
 xcascode_out stage1 cascode_n fold_out vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 19 at L 1, nfet tt, long for its flicker
 xcascode_mirror mirror cascode_n fold_mirror vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ gm/ID 19 at L 1, nfet tt
@@ -77,7 +97,7 @@ xshift_cap drive shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
 xshift_sink shift sink_gate shift_foot vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
 xshift_sink_res shift_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=92  $ 98 kOhm, 3.3 uA
 xreset shift fs in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast-settle switch
-xreset_dummy in fs_b in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half the switch
+xreset_dummy in fs_b in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as wide as the switch, most of whose charge lands on the strip at the FS edge
 
 * RF REPLICA
 * Stacks of single fingers keep the 1/10000 ratio free of threshold shifts with L,
@@ -118,11 +138,12 @@ xreplica feedback_gate feedback_gate vref_csa vss sky130_fd_pr__nfet_01v8 w=0.5 
 xprecharge_source precharge_gate replica_tap vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ half the tap diode
 xprecharge precharge_gate precharge_gate shift vss sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=330 ad=95.7 as=95.7 pd=851.4 ps=851.4  $ wide enough that the precharge lands about 10 mV above the Rf gate
 * A second copy of the precharge current is mirrored down and drawn from the shift
-* node, so the shift is the same with FS high and low and csa_out does not step at
-* release.
+* node. The sink is one finger wider than its diode, so while FS is high, with both
+* copies boosted, the shift holds drive a few millivolts higher than it will need. Rf then
+* starts to carry the detector leakage when FS falls, instead of leaving it on Cf.
 xreturn_source return_gate replica_tap vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the precharge source
-xreturn_diode return_gate return_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ weak inversion
-xreturn_sink shift return_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ same as its diode
+xreturn_diode return_gate return_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ weak inversion, eight unit fingers
+xreturn_sink shift return_gate vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22  $ nine of the diode's fingers, an eighth over the precharge
 xprecharge_switch feedback_gate fs precharge_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, to keep its charge off the gate
 
 * REFERENCE FILTER
@@ -145,6 +166,7 @@ xoff_tail tail pe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xoff_fold_out fold_out pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_fold_mirror fold_mirror pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_sink_gate sink_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_sink_boost sink_boost pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_cascode_n cascode_n pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_gate feedback_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, to keep leakage off the gate
 xoff_precharge precharge_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
