@@ -838,6 +838,9 @@ CSA_MATCHED = [
     ("p", "vdd", ["xpcascode_out", "xpcascode_mirror"], "ABBA", 1),
     ("n", "vss", ["xsink_out", "xsink_mirror"], "ABBA", 2),
     ("n", "vss", ["xcascode_out", "xcascode_mirror"], "ABBA", 1),
+    # the sink reference with its four FS boost copies around it
+    ("n", "vss", ["xsink_diode"] + [f"xsink_boost_diode_{k}" for k in range(1, 5)],
+     "BCADEEDACB", 1),
 ]
 CSA_STACKS = [
     [f"xreplica_source_{k}" for k in range(1, 11)],

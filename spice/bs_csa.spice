@@ -62,7 +62,7 @@ xload_mirror_res vdd load_mirror_top vss sky130_fd_pr__res_high_po w=0.69 l=18.6
 xdriver drive stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4  $ gm/ID 14 at L 0.25, pfet tt, 23 uA with the shift current
 xdriver_sink drive nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 4 nbias units
 xcomp_res stage1 comp_mid vss sky130_fd_pr__res_high_po w=0.35 l=3  $ 2.8 kOhm, near 1/gm of the driver
-xcc comp_mid drive sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ 6 pF, margin at Cd = 0
+xcc comp_mid drive sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, margin at Cd = 0 on the extracted block, whose folding nodes carry 1.5 pF of wiring
 * The loop now holds the driver output at a few ohms, so R1 would see no source
 * resistance. The series resistor restores the 8 kOhm that the shaper was sized for,
 * in poly that tracks R1.
@@ -90,7 +90,7 @@ xbias_pres vdd cascode_p_head vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kO
 * puts a pole near 100 kHz inside the loop of the two-stage amplifier. The capacitor
 * across the shift resistor adds a zero well below crossover, so the loop settles on
 * 20 pF instead of cycling.
-xcf_1 in drive sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ Cf 0.87 pF with its edge, one unit inside a dummy ring; centres the gain over the corners now that the strip keeps its charge
+xcf_1 in drive sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ Cf 0.85 pF with its edge, one unit inside a dummy ring; centres the extracted gain over the corners
 xrf shift feedback_gate in vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak inversion, same as the replica
 xshift_res drive shift vss sky130_fd_pr__res_high_po w=0.35 l=94  $ 100 kOhm, 0.3 V at 3 uA
 xshift_cap drive shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF

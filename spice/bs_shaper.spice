@@ -12,65 +12,65 @@ xts_inv_p ts_b ts vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.5
 * FS shorts all of R1 but its last 3 kOhm, which keeps C1 from loading the CSA's
 * output directly. C1 must follow csa_out and X within millivolts when FS falls,
 * since any charge left on it comes out as a slow pulse at SHOUT.
-xr1 csa_out r1_tap vss sky130_fd_pr__res_high_po w=1.41 l=300.2  $ 69.7 kOhm, with the CSA's 8 kOhm sets the peaking time
+xr1 csa_out r1_tap vss sky130_fd_pr__res_high_po w=1.41 l=288.2  $ 66.9 kOhm, with the CSA's 8 kOhm sets the peaking time of the extracted chain
 xr1_end r1_tap input vss sky130_fd_pr__res_high_po w=1.41 l=13  $ 3 kOhm left during FS
-xc1_1 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ C1 20.9 pF, 24 units of the Cf size, matched to C2 in one array with a dummy ring
-xc1_2 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_3 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_4 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_5 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_6 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_7 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_8 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_9 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_10 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_11 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_12 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_13 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_14 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_15 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_16 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_17 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_18 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_19 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_20 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_21 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_22 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_23 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_24 input x sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_1 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ C1 20.5 pF, 24 units of the Cf size, matched to C2 in one array with a dummy ring
+xc1_2 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_3 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_4 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_5 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_6 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_7 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_8 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_9 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_10 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_11 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_12 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_13 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_14 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_15 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_16 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_17 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_18 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_19 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_20 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_21 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_22 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_23 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_24 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xfs_r1 csa_out fs r1_tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ shorts R1 during FS, csa_out near 0.65 V
 
 * FEEDBACK
-xc2_1 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ C2 7.8 pF, 9 units; the gain C1/C2 puts the chain near 1.18 mV/fC
-xc2_2 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc2_3 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc2_4 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc2_5 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc2_6 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc2_7 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc2_8 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc2_9 x shout sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=156.5  $ Rp 36.4 kOhm, R2 is 6 times Rp, 218 kOhm
+xc2_1 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ C2 7.7 pF, 9 units; the gain C1/C2 puts the chain near 1.18 mV/fC
+xc2_2 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc2_3 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc2_4 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc2_5 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc2_6 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc2_7 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc2_8 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc2_9 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=150.2  $ Rp 34.9 kOhm, R2 is 6 times Rp, 210 kOhm
 
 * PEAKING TIME SELECT
 * A third more C1 and C2 is switched in at X, which holds still at vref_sh, so the
 * switches carry signal at one fixed voltage. A third rather than 31% makes up for the
 * OTA's fixed delay. Unused, each part is shorted on itself.
-xc1_ts_1 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ a third of C1, 8 units
-xc1_ts_2 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_ts_3 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_ts_4 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_ts_5 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_ts_6 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_ts_7 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc1_ts_8 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc1_ts_1 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ a third of C1, 8 units
+xc1_ts_2 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_ts_3 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_ts_4 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_ts_5 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_ts_6 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_ts_7 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_ts_8 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xts_c1_n c1_ts ts x vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ 8 reference gates, X sits in the dead band
 xts_c1_p c1_ts ts_b x vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 8 reference gates
 xts_c1_off_n c1_ts ts_b input vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries no signal
 xts_c1_off_p c1_ts ts input vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ carries no signal
-xc2_ts_1 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  $ a third of C2, 3 units
-xc2_ts_2 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xc2_ts_3 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xc2_ts_1 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ a third of C2, 3 units
+xc2_ts_2 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc2_ts_3 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xts_c2_n c2_ts ts x vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 4 reference gates
 xts_c2_p c2_ts ts_b x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ 4 reference gates
 xts_c2_off_n c2_ts ts_b shout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries no signal
