@@ -217,6 +217,36 @@ which showed where it came from.
 - **Margin at small strips.** A nulling resistor of 2.8 kOhm with a 6 pF Miller capacitor
   holds the phase margin above 60 degrees at Cd = 1 pF on the schematic.
 
+## CSA wake-up at the slow corners
+
+The driver stage first made the wake-up worse at the slow corners: 16.8 us at ss_cold
+with a late gain error of 24 to 30%, and 14.6 us at ss_hot (wakeup bench, schematic).
+
+- **Sink gates at power-up.** One pbias unit took 1.2 us to lift the 9 pF of folding-sink
+  gates at ss_cold. Until then stage1 sat above vdd, kicked through Cc when the shaper's
+  X came up, the driver sink pulled drive to 0 V and dragged IN to 0.09 V through the
+  reset switch and the level shift. The loop recovered near 3.3 us, overshot, and left
+  the shift capacitor charged past its level, so C1 of the shaper was left 39 mV off its
+  final charge at the FS fall. Four copies of the sink reference now join the sink gate
+  while FS is high and keep running on their own diodes afterwards, so pbias and the gate
+  see no step. The wakeup bench went to 8.3 us at ss_cold and 5.4 us at ss_hot. The
+  copies cost 36 uW.
+- **Scaled boost diode.** A single boost diode on one resistor of half length held the
+  sink gate 3.7 mV off during FS, because the resistor ends do not scale. The boost is
+  built from repeated units.
+- **Shift capacitor.** At 1 pF the FS loop rang on a 20 pF strip with a period near
+  1.2 us and left the shift node 0.26 V above IN, which Rf at I_F takes hundreds of
+  microseconds to pull back. The 2 pF stays.
+- **Reset dummy.** Once the CSA settled, the FS edge stepped drive by +0.8 mV at tt and
+  +1.5 mV at ff_cold, since most of the switch charge lands on the strip side. A dummy as
+  wide as the switch brings the tt step to zero.
+- **Shift drop during FS.** The boosted precharge current of the Rf gate exceeded its
+  return by 20 to 100 nA, so the shift dropped less during FS and drive still had to rise
+  6 to 18 mV through Cf after FS, fed by the leakage. A return sink an eighth wider than
+  its diode removes most of it. The wakeup bench then read 3.79, 9.54, 6.67, 7.50 and
+  3.19 us (tt, ss_cold, ss_hot, ff_cold, ff_hot, schematic, with the bias and shaper of
+  that time).
+
 ## References at the FS release
 
 - **Own taps made it worse.** Driving vref_sh and vref_csa from their own divider taps
@@ -309,3 +339,18 @@ which showed where it came from.
   met4 strips at a 4 um pitch, which halves it (845 to 428 fF on a 100 um square).
 - **Long resistors.** A resistor longer than 120 um is drawn as series segments, which
   LVS merges again.
+- **Dummies on signal nets.** A matched group's end dummies are shorted onto the net that
+  the end of the strip exposes, so the pair, sink and cascode dummies hang on the folding
+  nodes, the tail and stage1 of the CSA. They carry no current but add their junctions.
+- **Folding nodes of the extracted CSA.** The interdigitated pair and sinks leave each
+  folding node with about 1.5 pF of wiring, 0.55 pF of it between the two. The CSA's
+  phase margin at Cd = 1 pF and none fell from 61 to 78 degrees on the schematic to 38 to
+  49 on the extracted block, and the FS loop, which cycles during FS on the schematic too,
+  was not settled when FS fell, so SHOUT stepped 100 mV and took 18 us (baseline bench,
+  tt, extracted). Removing only the coupling between the folding nodes in the extracted
+  netlist gave back 5 degrees. A Miller capacitor of 9.8 pF in place of 6 pF gave 58 to
+  66 degrees (stability bench, tt, extracted) and kept the 20 pF charge loss at 1.8%.
+- **Gain and peaking of the extracted chain.** The extracted chain read about 3% less
+  gain and 8% more peaking time than the schematic (pulse bench, nominal): 1.017 to
+  1.039 mV/fC and up to 2.55 us at ss_hot. Cf and the shaper's MIM units went from 20.5
+  to 20.3 um, and R1 and Rp are 4% shorter.
