@@ -31,7 +31,7 @@ there is printed at every corner.
    * - 3
      - A plain demagnifier mirror is noisier than the resistor it replaces.
      - erodes ENC
-     - Degenerated mirror in strong inversion.
+     - Demagnification of six, each mirror and standing-current unit on its own poly foot.
      - noise bench (``enc_e``)
    * - 4
      - The shaper OTA's white noise reaches SHOUT up to its unity-gain frequency.
@@ -101,6 +101,114 @@ there is printed at every corner.
        baseline step after FS that decays with R2 C2, and no wake-up run had mismatch.
      - blocks wake-up
      - The ratioed devices of the demagnifier and its cancelling source are repeated
-       units, so the corner models no longer shift them apart. A budget for the random
-       part is not set yet and is listed as pending.
-     - wakeup bench, project row ``wakeup_mismatch`` with eight fixed-seed samples at tt
+       units, so the corner models no longer shift them apart. The random part is held
+       within 17 nA at three sigma (row R12 below).
+     - imbalance bench, project row ``demagnifier_imbalance``; baseline bench, project
+       row ``wakeup_mismatch`` with eight fixed-seed samples at tt, ss_hot and ff_hot
+
+Review of the revision
+----------------------
+
+The revision after the first cut changed three rules of the plan, and a review of it
+found five more faults. Rows R10 to R14 follow that review's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - A baseline taken from a filtered reference carries that reference's error at FS
+       release, and a copy divider mismatches the slow string by about 1 mV sigma.
+     - blocks wake-up
+     - The copy divider is 32 repeated units of the slow string, and its bypasses are two
+       switches in series with a guarded middle node. The held error turned out to reach
+       SHOUT only through a move of vref_sh after the shaper's hold opens; the spread of
+       the single slow unit (about 2 mV) still stands.
+     - wakeup and baseline benches (``vref_sh_held_error_mv``,
+       ``vref_sh_released_error_mv`` and the same for vref_csa), project row
+       ``wakeup_mismatch``
+   * - R11
+     - A loaded gain of 500 leaves 3.6% of the charge on 10 pF and 6.4% on 20 pF.
+     - erodes ENC and the bare-part reading
+     - A common-source PMOS driver inside bs_csa after the folded cascode.
+     - charge bench (``gain_0p_mv_fc``, ``gain_10p_mv_fc``, ``gain_20p_mv_fc``,
+       ``loss_10p_pct``, ``loss_20p_pct``), project row ``charge_kept_20p``
+   * - R12
+     - The demagnifier's imbalance decays with R2 C2, longest at ss_hot, and mismatch ran
+       only at tt.
+     - blocks wake-up at ss_hot
+     - Standing currents from degenerated nbias units, sized to hold the imbalance within
+       17 nA at three sigma; wake-up mismatch samples at tt, ss_hot and ff_hot.
+     - imbalance bench, project row ``demagnifier_imbalance`` (30 samples at three
+       corners); project row ``wakeup_mismatch``
+   * - R13
+     - The worst-corner noise budget did not add up (about 410 e needed at the worst
+       corner).
+     - erodes ENC margin
+     - Four bias cores in parallel, degenerated demagnifier units, a larger shaper pair
+       with Cc 24 pF and CL 24 pF. The noise bench splits the ENC by band and by block
+       from the per-device integrated noise. The aim of 410 e is not reached.
+     - noise bench (``enc_band_*_e``, ``enc_block_*_e``, ``enc_device_*_e``), tests of
+       the noise arithmetic
+   * - R14
+     - A source follower between csa_out and R1 has no headroom at ss_cold.
+     - blocks INL and range at ss_cold
+     - The second stage is a common-source PMOS driver inside bs_csa, and the loop is
+       checked at 0, 1, 10 and 20 pF.
+     - linearity bench at ss_cold; stability bench at four strip values
+
+Findings of the first-cut runs
+------------------------------
+
+Runs of the first landed channel (schematic) gave six findings. Rows F1 to F6 keep their
+order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ENC 731 e at tt and 812 e at ss_hot, from bias flicker at SHOUT, a noisy
+       demagnifier and the output stage's floor above 1 MHz.
+     - blocks ENC
+     - As R13.
+     - noise bench at every corner
+   * - F2
+     - The review table said the demagnifier mirror was degenerated in strong inversion;
+       the netlist had its sources on vss.
+     - wrong record
+     - Every demagnifier unit and standing-current unit stands on its own poly foot,
+       and row 3 above now matches the netlist.
+     - noise bench (``enc_device_shaper_out_e``); imbalance bench
+   * - F3
+     - The CSA's open-loop gain of about 125 at signal frequencies left 13% of the
+       charge on 20 pF.
+     - erodes ENC and the bare-part reading
+     - As R11.
+     - charge bench, project rows ``charge_kept_20p`` and ``inject_no_strip``
+   * - F4
+     - Wake-up with mismatch at ff_hot: five of eight samples missed 10 us.
+     - blocks wake-up
+     - Guarded reference bypasses, the sink-gate boost of the CSA and the shaper's
+       precharge changes (see the design notes).
+     - baseline bench, project row ``wakeup_mismatch``
+   * - F5
+     - Gain and peaking sat 2.2% inside their windows, and extraction moves both.
+     - erodes gain and peaking margin
+     - Cf, the shaper units, R1 and Rp were re-centred on the extracted chain.
+     - pulse bench, eight samples at every corner, extracted
+   * - F6
+     - 1-MIP steps at Cd = 0, 1 and 10 pF show no overshoot.
+     - none
+     - No action.
+     - stability bench at 0, 1, 10 and 20 pF

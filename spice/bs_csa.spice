@@ -93,7 +93,7 @@ xbias_pres vdd cascode_p_head vss sky130_fd_pr__res_high_po w=0.35 l=75  $ 80 kO
 xcf_1 in drive sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ Cf 0.85 pF with its edge, one unit inside a dummy ring; centres the extracted gain over the corners
 xrf shift feedback_gate in vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak inversion, same as the replica
 xshift_res drive shift vss sky130_fd_pr__res_high_po w=0.35 l=94  $ 100 kOhm, 0.3 V at 3 uA
-xshift_cap drive shift sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
+xshift_cap drive shift sky130_fd_pr__cap_mim_m3_1 w=41 l=41  $ 3.3 pF, keeps its zero below the FS loop crossover with the 9.8 pF Miller capacitor
 xshift_sink shift sink_gate shift_foot vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ same as the sink reference
 xshift_sink_res shift_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=92  $ 98 kOhm, 3.3 uA
 xreset shift fs in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast-settle switch
