@@ -350,6 +350,13 @@ with a late gain error of 24 to 30%, and 14.6 us at ss_hot (wakeup bench, schema
   tt, extracted). Removing only the coupling between the folding nodes in the extracted
   netlist gave back 5 degrees. A Miller capacitor of 9.8 pF in place of 6 pF gave 58 to
   66 degrees (stability bench, tt, extracted) and kept the 20 pF charge loss at 1.8%.
+  It also lowered the FS loop's crossover toward the zero of the 2 pF shift capacitor,
+  and at ff_cold the FS loop cycled with a period near 1.2 us until FS fell, after which
+  csa_out stayed near 1.17 V, vref_sh was pulled 36 mV and the wake-up read 16 us (full
+  run, extracted). A 3.3 pF shift capacitor settles it: the baseline bench read 5.9 us
+  at ff_cold and 4.7 us at tt with a small-strip margin of at least 57 degrees (extracted).
+  A 9.8 pF capacitor with a 5 pF shift capacitor read the same margin but 7.0 us at tt,
+  and 6 pF with a 5.6 kOhm nulling resistor left 47 degrees at tt.
 - **Gain and peaking of the extracted chain.** The extracted chain read about 3% less
   gain and 8% more peaking time than the schematic (pulse bench, nominal): 1.017 to
   1.039 mV/fC and up to 2.55 us at ss_hot. Cf and the shaper's MIM units went from 20.5
