@@ -17,8 +17,9 @@ cap_mim_m3_1 and res_high_po.
             |
  IN --------+--->[ bs_csa ]--csa_out--->[ bs_shaper ]--+--> SHOUT
  strip           PMOS-pair folded       R1-C1 in,       |
- 10 pF           cascode, Cf 0.8 pF,    C2 || N Rp back, +-->[ bs_buffer ]--> BUF
- 100 pA          Rf by a replica        TS on C1, C2          NMOS follower, 20 pF
+ 10 pF           cascode, PMOS driver,  C2 || N Rp back, +-->[ bs_buffer ]--> BUF
+ 100 pA          Cf 0.85 pF, Rf by a    TS on C1, C2          NMOS follower, 20 pF
+                 replica
             ^ vref_csa, pbias, nbias   ^ vref_sh, nbias        ^ nbias
             +-----------[ bs_bias ]-----------------------------+
                beta multiplier, start-up, filtered bias and references,
@@ -27,32 +28,59 @@ cap_mim_m3_1 and res_high_po.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bugle_strip.toml` on the
-schematic netlists, with junction areas and estimated wire loads and no layout. The tt
-column is the typical corner (1.8 V, 27 C), over eight fixed-seed mismatch samples where
-the row has them. The corners column spans tt, ss_cold, ss_hot, ff_cold and ff_hot.
-Rows that are not met, and the parts of the specification not built yet, are listed in
-`signoff/pending`.
+The CSA and the shaper are drawn, and every row simulates their extracted netlists
+(Magic, capacitance only, with each device's fingers merged back into one instance); the
+bias, injector and buffer are schematic. The extracted figures below come from one
+`signoff sim signoff/bugle_strip.toml` of every bench at its rows' corners and samples,
+which runs what `signoff run` runs. The schematic column comes from the same benches with
+`--schematic`. The tt column is the typical corner (1.8 V, 27 C), over eight fixed-seed
+mismatch samples where the row has them; the corners column spans tt, ss_cold, ss_hot,
+ff_cold and ff_hot. Unmet rows and the parts of the specification not built yet are
+listed in `signoff/pending`.
 
-| Row | Limit | tt | Corners | Bench | Status |
-|---|---|---|---|---|---|
-| Peak gain at SHOUT | 1.0 to 1.4 mV/fC | 1.16 to 1.22 | 1.02 to 1.37 | pulse, 8 samples a corner | met |
-| Peaking time | 1.6 to 2.5 us | 1.74 to 1.88 | 1.68 to 2.38 | pulse, 8 samples a corner | met |
-| INL, 1 to 100 MIPs | at most 1% FS | 0.10 | 0.06 to 0.35 | linearity | met |
-| ENC at Cd = 10 pF | at most 500 e | 731 | 636 to 812 | noise | not met |
-| Wake-up | at most 10 us | 9.2 | 3.2 to 13.2 | wakeup | not met |
-| Wake-up with mismatch | at most 10 us | 3.2 to 11.0 | tt only | wakeup, 8 samples | not met |
-| Bias start-up | at most 2 us | 1.02 | 0.86 to 1.02 | startup | met |
-| Supply power | at most 0.8 mW | 0.646 | tt only | power | met |
-| Test injection, 1 and 10 MIPs | within 10% | 2.5 to 2.6 | 0.1 to 4.5 | inject | met |
-| Test injection with no strip, against the strip | within 10% | 7.8 | 6.0 to 9.9 | stability | met |
-| Whole channel, 10-MIP hit | 1.0 to 1.4 mV/fC | 1.19 | 1.05 to 1.33 | chain | met |
-| CSA phase margin, Cd = 10 pF | at least 45 deg | 96 | 94 to 98 | stability | met |
-| CSA phase margin, Cd = 1 pF and none | at least 45 deg | 64 to 77 | 63 to 77 | stability | met |
-| Shaper phase margin | at least 45 deg | 57 | 50 to 59 | stability | met |
-| Model against transistors | within 3% | | | no model yet | not built |
-| ENC slope (stretch) | at most 15 e/pF | | | no model yet | not built |
-| Wake-up (stretch) | at most 5 us | 9.2 | 3.2 to 13.2 | wakeup | not met |
+| Row | Limit | tt, extracted | Corners, extracted | Corners, schematic | Bench | Status |
+|---|---|---|---|---|---|---|
+| Peak gain at SHOUT | 1.0 to 1.4 mV/fC | 1.156 to 1.206 | 1.023 to 1.383 | 1.045 to 1.393 | pulse, 8 samples a corner | met |
+| Peaking time | 1.6 to 2.5 us | 1.79 to 1.97 | 1.67 to 2.50 | 1.61 to 2.37 | pulse, 8 samples a corner | met |
+| INL, 1 to 100 MIPs | at most 1% FS | 0.10 | 0.08 to 0.11 | | linearity | met |
+| ENC at Cd = 10 pF | at most 500 e | 481 | 423 to 519 | 394 to 486 | noise | met on the schematic, not extracted |
+| Wake-up | at most 10 us | 4.7 | 4.7 to 12.35 | 5.4 to 7.5 | wakeup | met on the schematic, not extracted |
+| Wake-up with mismatch | at most 10 us | 4.3 to 8.7 | 4.3 to 13.4 | 3.4 to 8.6 | baseline, 8 samples at tt, ss_hot, ff_hot | met on the schematic, not extracted |
+| Bias start-up | at most 2 us | 0.98 | 0.76 to 1.24 | | startup | met |
+| Supply power | at most 0.8 mW | 0.786 | tt only | | power | met |
+| Test injection, 1 and 10 MIPs | within 10% | 2.2 to 3.0 | 0.6 to 5.1 | | inject | met |
+| Test injection with no strip, against the strip | within 10% | 0.74 | 0.61 to 1.54 | | stability | met |
+| Charge left on 20 pF | at most 4% | -1.2 | -3.0 to -1.1 | | charge | met |
+| Demagnifier imbalance, 3 sigma | within 17 nA | 9.2 | 6.6 to 11.0 | | imbalance, 30 samples at tt, ss_hot, ff_hot | met |
+| Whole channel, 10-MIP hit | 1.0 to 1.4 mV/fC | 1.18 | 1.06 to 1.34 | | chain | met |
+| CSA phase margin, Cd = 10 and 20 pF | at least 45 deg | 82 to 86 | 82 to 86 | | stability | met |
+| CSA phase margin, Cd = 1 pF and none | at least 45 deg | 58 to 66 | 55 to 70 | | stability | met |
+| Shaper phase margin | at least 45 deg | 66 | 63 to 66 | | stability | met |
+| Model against transistors | within 3% | | | | no model yet | not built |
+| ENC slope (stretch) | at most 15 e/pF | | | | no model yet | not built |
+| Wake-up (stretch) | at most 5 us | 4.7 | 4.7 to 12.35 | 5.4 to 7.5 | wakeup | not met |
+
+The ENC and wake-up rows miss only on the extracted core, at ss_hot and ss_cold. The
+gain and peaking time do not keep the 3% margin that we aim for inside their windows:
+on the extracted core the gain comes within 1.2% of the top (1.383 mV/fC at ff_hot) and
+2.3% of the bottom (1.023 at ss_cold), and the peaking time within 0.1% of 2.5 us at
+ss_hot and 4.6% of 1.6 us at ff_cold. SHOUT idles at 1.15 V (ss_hot) to 1.27 V (ff_cold).
+
+Each drawn block also has its own configuration of kind analog (`signoff/bs_csa.toml`,
+`signoff/bs_shaper.toml`). It runs Magic and KLayout DRC, the LVS match and the extraction
+of that block alone, and one row on it: the CSA's loop phase margin on 10 pF with the
+shaper's input network as its load (bench csa_alone), and the shaper's phase margin
+driven from an ideal source (bench shaper_alone). The CSA's configuration also holds the
+layout fault, a patch to the layout script that drops one column of contacts in every
+resistor head, which the LVS check must catch.
+
+The crossings of the ranges that the corners do not reach (fast and hot at 1.71 V; tt
+transistors with resistors and capacitors high and low, at -20 C and 70 C) were run once
+with each block's shortest bench, into `doc/crossings.md` (`make crossings`). Every row
+held there except the peaking time at 70 C with the passives high, 2.513 us, which is
+listed in `signoff/pending`. A part whose shaper RC sits at 0.87 and at 0.96 of nominal
+was run once on a patched copy, into `doc/rc_case.md` (`make rc-case`, schematic): both
+pick TS = 1 at 27 C and peak within 1.93 to 2.32 us at -20 C and 70 C.
 
 ## Ports
 
@@ -60,7 +88,7 @@ Rows that are not met, and the parts of the specification not built yet, are lis
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | IN | analog in | strip; electrons flow in; idles at vref_csa, about 0.34 V |
-| SHOUT | analog out | shaper output; baseline about 1.25 V, pulses down by about 1.2 mV/fC |
+| SHOUT | analog out | shaper output; baseline 1.15 to 1.27 V over the corners, pulses down by about 1.2 mV/fC |
 | BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.48 V at rest |
 | ICAL | analog in | test current from the tester, sunk by an on-chip mirror of ratio 1/100; tie to VSS when unused |
 | PE | digital in | 1 powers the channel; 0 draws only leakage |
@@ -90,6 +118,27 @@ The sign-off is the machine's `signoff` command, which the project needs and doe
 contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`, with its figure and reason.
 
+## Layout
+
+`layout/draw.py` draws bs_csa and bs_shaper with gdstk from the sizes in their
+schematics, into `build/gds/` (`make layout`). Matched devices are interleaved in
+common-centroid rows with shorted dummies (the CSA's input pair, folding sinks, cascodes
+and loads; the shaper's pair, loads, demagnifier units and standing-current units), and
+the rest are packed in rows by type. Cf is one MIM unit in a ring of dummy units, and C1,
+C2 and their TS parts are 44 units of the same size spread through one array with a
+dummy ring. Long resistors are series segments. Rows connect through met2 tracks and met3
+spines, a substrate tap ring surrounds each block, and every port is labelled on met3.
+`make extracted` runs each block's extraction and writes the merged netlists that the
+rows simulate; `make plots` writes the pictures below from the GDS. No GDS is committed.
+
+| Block | Size | Picture |
+|---|---|---|
+| bs_csa | 208 x 804 um | `doc/bs_csa_layout.png` |
+| bs_shaper | 298 x 1008 um | `doc/bs_shaper_layout.png` |
+
+![bs_csa](doc/bs_csa_layout.png)
+![bs_shaper](doc/bs_shaper_layout.png)
+
 ## Layout of the repository
 
 | Path | Content |
@@ -97,31 +146,37 @@ failing item is listed in `signoff/pending`, with its figure and reason.
 | `spice/` | one block a file, and `bugle_strip.spice`, which wires them |
 | `benches/` | one ngspice deck a bench, and the detector model |
 | `bugle/` | the figures of each bench, computed from the waveforms its deck writes |
+| `layout/` | the layout script, the finger merge of the extracted netlists and the plots |
 | `tools/gmid.py` | gm/ID tables of nfet_01v8 and pfet_01v8 from the kit, into `build/gmid/` |
-| `signoff/` | the locked limits and corners, the project's configuration and pending list |
-| `doc/` | design notes and the design review table |
+| `tools/crossings.py`, `tools/rc_case.py` | the runs outside CI and their records in `doc/` |
+| `signoff/` | the locked limits and corners, the project's configurations and pending list |
+| `crossings/` | the crossing corners, for `make crossings` only |
+| `doc/` | design notes, the design review table, the records of the runs outside CI |
 
 `make gmid` builds the tables, and `python3 tools/gmid.py lookup pfet tt 0.5 14` reads a
 point. `make bench BENCH=pulse CORNER=ss_cold` runs one bench at one corner.
 
 ## Run time
 
-CPU time of one ngspice run of each deck at tt, from the run folders of a whole
-`signoff run` (one thread each, on this project's build machine):
+Wall time of one ngspice run of each deck at tt on the extracted core, from the run
+folders of the full run above (one thread each, with five to nine runs sharing the eight
+cores of this project's build machine):
 
-| Bench | CPU s |
+| Bench | s |
 |---|---|
-| startup | 3.9 |
-| power | 3.8 |
-| chain | 5.5 |
-| noise | 9.3 |
-| pulse | 10.0 |
-| stability | 16.7 |
-| linearity | 22.1 |
-| wakeup | 34.3 |
-| inject | 42.6 |
+| imbalance | 9 |
+| power | 12 |
+| startup | 18 |
+| chain | 25 |
+| baseline | 25 |
+| pulse | 41 |
+| noise | 43 |
+| charge | 57 |
+| stability | 93 |
+| linearity | 100 |
+| wakeup | 133 |
+| inject | 198 |
 
-A whole `signoff run` makes 84 such runs (five corners, and eight mismatch samples for
-the pulse rows and for the wake-up at tt) and took 24 CPU minutes, 3.2 minutes of wall
-time on eight cores. The whole CI job, from the tests to the pending list, took
-194 s of wall time on a clean clone.
+The full run makes 195 such runs (five corners; eight mismatch samples for the pulse rows
+and, at three corners, for the baseline; thirty at three corners for the imbalance) and
+took 103 CPU minutes. CI_WALL_TIME
