@@ -1,9 +1,8 @@
 """Output noise of the noise bench, split by frequency band and by block."""
-from pathlib import Path
 
 import numpy as np
 
-from bugle.waves import MeasureError, read_wrdata
+from bugle.waves import MeasureError, read_assignments, read_wrdata
 
 BAND_EDGES = (10e3, 1e6)
 BANDS = ("low", "mid", "high")
@@ -70,21 +69,11 @@ def read_spectrum(path):
 
 def read_totals(path):
     """onoise_total and the integrated noise (V rms) of every device, from 'print all'."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing noise listing {path}")
     values = {}
-    for line in path.read_text(errors="replace").splitlines():
-        key, sep, text = line.partition("=")
-        key = key.strip()
-        if not sep or not key.startswith(TOTAL):
-            continue
-        try:
-            value = float(text.split()[0])
-        except (ValueError, IndexError) as error:
-            raise MeasureError(f"{path}: unreadable value in '{line.strip()}'") from error
+    for key, value, line in read_assignments(path, lambda key: key.startswith(TOTAL),
+                                             "noise listing"):
         if not np.isfinite(value) or value < 0:
-            raise MeasureError(f"{path}: '{line.strip()}' is not a noise voltage")
+            raise MeasureError(f"{path}: '{line}' is not a noise voltage")
         values[key] = value
     if TOTAL not in values:
         raise MeasureError(f"{path}: no {TOTAL}")

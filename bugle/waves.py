@@ -28,20 +28,26 @@ def read_wrdata(path, names):
     return columns
 
 
-def read_scalars(path, names):
-    """The last 'name = value' line of each name in a log."""
+def read_assignments(path, wanted, what="log"):
+    """(key, value, line) of every 'key = value' line of a file whose key wanted() takes."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"missing log {path}")
-    values = {}
+        raise MeasureError(f"missing {what} {path}")
+    found = []
     for line in path.read_text(errors="replace").splitlines():
         key, sep, text = line.partition("=")
         key = key.strip()
-        if sep and key in names:
+        if sep and wanted(key):
             try:
-                values[key] = float(text.split()[0])
+                found.append((key, float(text.split()[0]), line.strip()))
             except (ValueError, IndexError) as error:
                 raise MeasureError(f"{path}: unreadable value in '{line.strip()}'") from error
+    return found
+
+
+def read_scalars(path, names):
+    """The last 'name = value' line of each name in a log."""
+    values = {key: value for key, value, _ in read_assignments(path, lambda key: key in names)}
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")

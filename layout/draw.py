@@ -53,27 +53,26 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
 
+def _cut_starts(low, high, size, pitch, margin):
+    """Start of each square cut that fills low..high less margin, centred."""
+    count = max(1, int(math.floor((high - low - 2 * margin - size) / pitch + 1e-9)) + 1)
+    first = snap(low + (high - low - size - (count - 1) * pitch) / 2)
+    return [first + k * pitch for k in range(count)]
+
+
 def contact_row(cell, layer, x_center, y0, y1, size=CONTACT, pitch=0.34, margin=0.0):
     """A column of square cuts centred on x_center, filling y0..y1 less margin."""
-    span = y1 - y0 - 2 * margin
-    count = max(1, int(math.floor((span - size) / pitch + 1e-9)) + 1)
-    used = size + (count - 1) * pitch
-    start = snap(y0 + (y1 - y0 - used) / 2)
-    for k in range(count):
-        y = start + k * pitch
+    starts = _cut_starts(y0, y1, size, pitch, margin)
+    for y in starts:
         rect(cell, layer, x_center - size / 2, y, x_center + size / 2, y + size)
-    return count
+    return len(starts)
 
 
 def contact_line(cell, layer, y_center, x0, x1, size=CONTACT, pitch=0.34, margin=0.0):
-    span = x1 - x0 - 2 * margin
-    count = max(1, int(math.floor((span - size) / pitch + 1e-9)) + 1)
-    used = size + (count - 1) * pitch
-    start = snap(x0 + (x1 - x0 - used) / 2)
-    for k in range(count):
-        x = start + k * pitch
+    starts = _cut_starts(x0, x1, size, pitch, margin)
+    for x in starts:
         rect(cell, layer, x, y_center - size / 2, x + size, y_center + size / 2)
-    return count
+    return len(starts)
 
 
 def via1(cell, x, y):
