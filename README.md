@@ -179,4 +179,6 @@ cores of this project's build machine):
 
 The full run makes 195 such runs (five corners; eight mismatch samples for the pulse rows
 and, at three corners, for the baseline; thirty at three corners for the imbalance) and
-took 103 CPU minutes. CI_WALL_TIME
+took 103 CPU minutes. The whole CI job (`bash .ci/run` on a clean clone with an empty HOME:
+the tests, the layout and its extraction, the three configurations of `signoff/` and
+the pending list) took 1002 s of wall time on the eight cores.
