@@ -257,10 +257,10 @@ with a late gain error of 24 to 30%, and 14.6 us at ss_hot (wakeup bench, schema
 - **Leakage at ff_hot.** vref_sh sits 15 to 17 mV high at the end of FS at ff_hot (baseline
   bench, eight samples, schematic). The cause is the leakage of the off bypass of the copy
   divider, whose gate is at 0 V after FS, through the 36 MOhm filter chain.
-- **Baseline error at 10 us by cause.** Each cause was switched off alone in debug copies
-  of the baseline bench (schematic, own-tap variant of the bias, nominal), and the table
-  holds the change of the baseline at 10 us. The sum exceeds the 1 mV at every corner, so
-  the wake-up rows stay open.
+- **Baseline error at 10 us by cause, earlier netlist.** Each cause was switched off alone
+  in debug copies of the baseline bench (schematic, own-tap variant of the bias, nominal),
+  and the table holds the change of the baseline at 10 us. The sum exceeded the 1 mV at
+  every corner.
 
 | cause at 10 us | tt | ss_hot | ff_hot |
 |---|---|---|---|
@@ -293,6 +293,23 @@ with a late gain error of 24 to 30%, and 14.6 us at ss_hot (wakeup bench, schema
   tried first and left ss_cold near 2.8 us.
 - **Saving device currents.** `save @m...[id]` placed before `reset` is dropped without an
   error, and the vector keeps its operating-point value. Such saves go after `reset`.
+
+- **Baseline error at 10 us, final design.** Debug copies of the baseline bench (final
+  schematic, nominal) read SHOUT 10 us after PE against its operating point. The detector
+  leakage was set to zero in one copy, and in another vref_sh and vref_csa were ideal
+  sources at their final values from the start. A part is the whole run less the copy
+  without it. The parts do not add up at ss_hot, where the ideal references leave a
+  larger error than the real ones, so the imbalance at X and the switch charge were not
+  split out of the rest. The random imbalance at X is held by the imbalance row and was
+  not run in this table.
+
+| at 10 us after PE | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| whole run | -0.55 mV | +0.05 mV | -0.46 mV |
+| with no detector leakage | -0.10 mV | +0.54 mV | -0.08 mV |
+| with ideal references | -0.47 mV | +1.29 mV | -0.72 mV |
+| leakage takeover (whole less no leakage) | -0.45 mV | -0.49 mV | -0.38 mV |
+| references at FS release (whole less ideal) | -0.07 mV | -1.24 mV | +0.27 mV |
 
 ## Shaper wake-up and noise
 
