@@ -140,8 +140,10 @@ sources around the block) unless a note names a bench of `signoff/bugle_strip.to
 
 ## Wake-up
 
-The wakeup bench still misses 10 us at ff_hot and ff_cold and in two of its eight
-mismatch samples at tt. The baseline, not the gain, sets every late figure.
+The first channel missed 10 us at ff_hot and ff_cold and in two of its eight mismatch
+samples at tt, and the attempts below were made on it. The baseline, not the gain, sets
+every late figure. The final design meets the row on the schematic (5.4 to 7.5 us) and
+misses it on the extracted core at ss_cold and ss_hot (12.35 and 12.2 us).
 
 - **Attempt 1, repeated units in the demagnifier.** The corner models shift an instance
   of many fingers by 2 to 3% against one finger (a check of nf = 8 and nf = 32 against
@@ -199,8 +201,9 @@ which showed where it came from.
 - **Demagnifier noise.** The undegenerated output mirror gave more than the noise of a
   plain R2. A demagnification of six with an add source, each unit on its own poly foot,
   brought the shaper share from 467 e to about 370 e at tt.
-- **Where it stands.** With the CSA driver in, the noise bench reads 498 e at tt and 544 e
-  at ss_hot (schematic). The two pair devices of the CSA (181 and 173 e), the shaper pair
+- **Where it stood.** With the CSA driver in, the noise bench read 498 e at tt and 544 e
+  at ss_hot (schematic), before the shaper changes below. The final design reads 394 to
+  486 e over the corners on the schematic and 423 to 519 e on the extracted core. The two pair devices of the CSA (181 and 173 e), the shaper pair
   (149 and 129 e) and R1 (136 e) lead. The band above 1 MHz (264 e at tt) scales with Cc
   and CL of the shaper OTA: Cc of 32 pF and CL of 24 pF gave 452 e at tt but slowed the
   wake-up at ss_hot, so they were not kept.
