@@ -64,7 +64,8 @@ The ENC and wake-up rows miss only on the extracted core, at ss_hot and ss_cold.
 gain and peaking time do not keep the 3% margin that we aim for inside their windows:
 on the extracted core the gain comes within 1.2% of the top (1.383 mV/fC at ff_hot) and
 2.3% of the bottom (1.023 at ss_cold), and the peaking time within 0.1% of 2.5 us at
-ss_hot and 4.6% of 1.6 us at ff_cold. SHOUT idles at 1.15 V (ss_hot) to 1.27 V (ff_cold).
+ss_hot and 4.6% of 1.6 us at ff_cold. SHOUT idles at 1.15 V (ss_hot) to 1.27 V (ff_cold)
+(`shout_op_v` of the noise bench in the same extracted run).
 
 Each drawn block also has its own configuration of kind analog (`signoff/bs_csa.toml`,
 `signoff/bs_shaper.toml`). It runs Magic and KLayout DRC, the LVS match and the extraction

@@ -381,3 +381,7 @@ with a late gain error of 24 to 30%, and 14.6 us at ss_hot (wakeup bench, schema
   gain and 8% more peaking time than the schematic (pulse bench, nominal): 1.017 to
   1.039 mV/fC and up to 2.55 us at ss_hot. Cf and the shaper's MIM units went from 20.5
   to 20.3 um, and R1 and Rp are 4% shorter.
+- **Extraction against the merged netlist.** With `extracted` pointing at the merged
+  netlist, `signoff extract` refused to run while that file did not exist yet, and the
+  merge needs Magic's netlist first. Each block's configuration takes the path from a
+  variable, which `make extracted` sets empty while Magic extracts.
