@@ -130,12 +130,13 @@ C2 and their TS parts are 44 units of the same size spread through one array wit
 dummy ring. Long resistors are series segments. Rows connect through met2 tracks and met3
 spines, a substrate tap ring surrounds each block, and every port is labelled on met3.
 `make extracted` runs each block's extraction and writes the merged netlists that the
-rows simulate; `make plots` writes the pictures below from the GDS. No GDS is committed.
+rows simulate; `make plots` writes the pictures below from the GDS, and prints the sizes in
+the table. No GDS is committed.
 
 | Block | Size | Picture |
 |---|---|---|
-| bs_csa | 208 x 804 um | `doc/bs_csa_layout.png` |
-| bs_shaper | 298 x 1008 um | `doc/bs_shaper_layout.png` |
+| bs_csa | 221 x 935 um | `doc/bs_csa_layout.png` |
+| bs_shaper | 297 x 1189 um | `doc/bs_shaper_layout.png` |
 
 ![bs_csa](doc/bs_csa_layout.png)
 ![bs_shaper](doc/bs_shaper_layout.png)
