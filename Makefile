@@ -4,7 +4,7 @@ BENCH ?= chain
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all deps gmid test bench layout extracted plots signoff crossings rc-case clean
+.PHONY: all deps gmid test bench layout extracted plots signoff crossings rc-case datasheet-plots clean
 
 all: test signoff
 
@@ -46,6 +46,11 @@ crossings: $(STAMP) extracted
 # the shaper's RC at 0.87 and 0.96 of nominal on a patched copy, into doc/rc_case.md
 rc-case: $(STAMP)
 	$(PYTHON) tools/rc_case.py
+
+# the datasheet's curves at tt on the extracted core, into doc/plots
+datasheet-plots: $(STAMP) extracted
+	$(PYTHON) tools/datasheet_plots.py simulate build/sheet
+	$(PYTHON) tools/datasheet_plots.py plot build/sheet
 
 # one bench at one corner, while designing
 bench: $(STAMP)
