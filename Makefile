@@ -4,7 +4,7 @@ BENCH ?= chain
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all deps gmid test bench layout extracted plots signoff crossings rc-case datasheet-plots clean
+.PHONY: all deps gmid test bench layout extracted plots signoff crossings rc-case datasheet-plots model-records clean
 
 all: test signoff
 
@@ -51,6 +51,14 @@ rc-case: $(STAMP)
 datasheet-plots: $(STAMP) extracted
 	$(PYTHON) tools/datasheet_plots.py simulate build/sheet
 	$(PYTHON) tools/datasheet_plots.py plot build/sheet
+
+# ENC against the strip, linearity from 1 to 100 MIPs and the TS pick over the RC range,
+# through the model at every corner, into doc/model_records.md
+model-records: $(STAMP) extracted
+	rm -rf build/records
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 \
+	  --out build/records
+	$(PYTHON) tools/model_records.py build/records
 
 # one bench at one corner, while designing
 bench: $(STAMP)

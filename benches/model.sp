@@ -29,8 +29,10 @@ cq qstep in 0.1p
 xdut in shout buf ical pe fs te ts vdd 0 bugle_strip
 cbuf buf 0 20p
 
-* A DC current into the summing node X moves SHOUT through R2 alone, for its large-signal curve.
-ix 0 xdut.xshaper.x dc 0
+* A slow current ramp into the summing node X moves SHOUT through R2 alone, for its
+* large-signal curve. A DC sweep would need gmin stepping at every point.
+.param iramp=0
+ix 0 xdut.xshaper.x pwl(0 0 2u 0 1002u {iramp})
 
 .control
 set num_threads=1
@@ -69,9 +71,18 @@ foreach strip 10p 20p
 end
 
 * R2 OVER THE RANGE
-* 2.2 uA into X takes SHOUT down by about 100 MIPs' peak.
-dc ix 0 3u 0.05u
+* About 2.2 uA into X takes SHOUT down by 100 MIPs' peak at tt. Over 1 ms, C2 takes
+* 6 nA of the ramp.
+alterparam iramp=3.2u
+reset
+option temp=$corner_temp
+save v(shout)
+tran 1u 1002u 0 2u
 wrdata r2_curve.dat v(shout)
+echo "ramp_start = 2e-6"
+echo "ramp_stop = 1002e-6"
+echo "ramp_current = 3.2e-6"
+alterparam iramp=0
 
 * 1-MIP PULSES
 alterparam qhit=3.845f

@@ -257,4 +257,7 @@ def static_heights(channel, cd, charges, current, shout):
     drawn = unit * np.asarray(charges, float) / channel.r2
     if np.any(drawn > current[-1]):
         raise MeasureError("a charge draws more current into X than the R2 curve covers")
+    grid = np.linspace(0, min(drawn.max() * 1.05, current[-1]), 65)
+    if np.any(np.diff(np.interp(grid, current, shout)) >= 0):
+        raise MeasureError("SHOUT does not fall all the way along the R2 curve")
     return shout[0] - np.interp(drawn, current, shout)

@@ -358,6 +358,19 @@ def transistor_pulse(folder, strip_pf, t_hit):
     return shout, buf
 
 
+def r2_curve(path, log):
+    """SHOUT against the current into X, from the deck's slow ramp."""
+    ramp = read_scalars(log, ["ramp_start", "ramp_stop", "ramp_current"])
+    wave = read_wrdata(path, ["shout"])
+    inside = (wave["x"] >= ramp["ramp_start"]) & (wave["x"] <= ramp["ramp_stop"])
+    if np.count_nonzero(inside) < 3 or ramp["ramp_stop"] <= ramp["ramp_start"]:
+        raise MeasureError(f"{path}: the ramp holds fewer than three samples")
+    share = (wave["x"][inside] - ramp["ramp_start"]) / (ramp["ramp_stop"] - ramp["ramp_start"])
+    current, shout = share * ramp["ramp_current"], wave["shout"][inside]
+    keep = np.concatenate(([True], np.diff(current) > 0))
+    return {"x": current[keep], "shout": shout[keep]}
+
+
 def error_pct(model_value, transistor_value):
     if transistor_value == 0:
         raise MeasureError("the transistors' figure is zero")
@@ -415,7 +428,7 @@ def evaluate(folder):
     figures.update({"enc_a_e": a, "enc_slope_e_pf": b,
                     "model_enc_a_e": model_a, "model_enc_slope_e_pf": model_b})
 
-    curve = read_wrdata(folder / "r2_curve.dat", ["shout"])
+    curve = r2_curve(folder / "r2_curve.dat", log)
     heights = model.static_heights(channel, reference, LINEARITY_CHARGES, curve["x"], curve["shout"])
     figures["model_inl_pct"] = measure.inl_percent(LINEARITY_CHARGES, heights)
 
