@@ -71,9 +71,9 @@ foreach strip 10p 20p
 end
 
 * R2 OVER THE RANGE
-* About 2.2 uA into X takes SHOUT down by 100 MIPs' peak at tt. Over 1 ms, C2 takes
-* 6 nA of the ramp.
-alterparam iramp=3.2u
+* About 2.2 uA into X takes SHOUT down by 100 MIPs' peak at tt, 3 uA at ff_cold. Over
+* 1 ms, C2 takes 6 nA of the ramp. Past about 3.8 uA the output stage gives up at tt.
+alterparam iramp=3.6u
 reset
 option temp=$corner_temp
 save v(shout)
@@ -81,7 +81,7 @@ tran 1u 1002u 0 2u
 wrdata r2_curve.dat v(shout)
 echo "ramp_start = 2e-6"
 echo "ramp_stop = 1002e-6"
-echo "ramp_current = 3.2e-6"
+echo "ramp_current = 3.6e-6"
 alterparam iramp=0
 
 * 1-MIP PULSES

@@ -428,9 +428,13 @@ def evaluate(folder):
     figures.update({"enc_a_e": a, "enc_slope_e_pf": b,
                     "model_enc_a_e": model_a, "model_enc_slope_e_pf": model_b})
 
+    # the INL is taken over the charges whose peak the R2 curve reaches, and says up to where
     curve = r2_curve(folder / "r2_curve.dat", log)
-    heights = model.static_heights(channel, reference, LINEARITY_CHARGES, curve["x"], curve["shout"])
-    figures["model_inl_pct"] = measure.inl_percent(LINEARITY_CHARGES, heights)
+    unit, _ = model.pulse_peak(channel, reference, measure.MIP)
+    covered = LINEARITY_CHARGES[unit * LINEARITY_CHARGES / measure.MIP / channel.r2 <= curve["x"][-1]]
+    heights = model.static_heights(channel, reference, covered, curve["x"], curve["shout"])
+    figures["model_inl_pct"] = measure.inl_percent(covered, heights)
+    figures["model_inl_top_mips"] = covered[-1] / measure.MIP
 
     figures.update({
         "cf_pf": channel.cf * 1e12, "c_input_pf": channel.c_input * 1e12,

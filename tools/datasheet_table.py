@@ -13,6 +13,13 @@ START = "<!-- figures: written by tools/datasheet_table.py from a signoff run; d
 END = "<!-- end of figures -->"
 
 
+SOURCES = {
+    "model_peak": "model against transistors",
+    "model_gain": "model",
+    "enc_slope": "transistors' .noise at 1, 5, 10 and 20 pF",
+}
+
+
 class TableError(RuntimeError):
     pass
 
@@ -82,8 +89,10 @@ def table(values, netlist):
         samples = f", {spec['samples']} samples a corner" if "samples" in spec else ""
         stretch = " (stretch)" if spec.get("stretch") else ""
         found = values.get(name, {})
-        cells = [cell(found.get(corner, [])) or "not run" for corner in CORNERS]
-        source = "model against transistors" if bench == "model" else "transistors"
+        corners = spec.get("corners", CORNERS)
+        cells = [cell(found.get(corner, [])) or ("not run" if corner in corners else "n/a")
+                 for corner in CORNERS]
+        source = SOURCES.get(name, "transistors")
         lines.append(f"| {spec.get('about', name)}{stretch} | {limit(spec)} | "
                      f"{spec.get('unit', '')} | " + " | ".join(cells)
                      + f" | bench {bench}{samples}, {source}, {netlist} |")

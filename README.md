@@ -56,8 +56,9 @@ listed in `signoff/pending`.
 | CSA phase margin, Cd = 10 and 20 pF | at least 45 deg | 82 to 86 | 82 to 86 | | stability | met |
 | CSA phase margin, Cd = 1 pF and none | at least 45 deg | 58 to 66 | 55 to 70 | | stability | met |
 | Shaper phase margin | at least 45 deg | 66 | 63 to 66 | | stability | met |
-| Model against transistors | within 3% | | | | no model yet | not built |
-| ENC slope (stretch) | at most 15 e/pF | | | | no model yet | not built |
+| Model against transistors, 1-MIP peak at SHOUT | within 3% | 0.50 | 0.22 to 0.57 | | model | met |
+| Gain that the model predicts (own row) | 1.0 to 1.4 mV/fC | 1.206 | 1.053 to 1.384 | | model | met |
+| ENC slope b of a + b Cd, 1 to 20 pF (stretch) | at most 15 e/pF | 12.6 | 9.8 to 13.8 | | model, `.noise` at 1, 5, 10, 20 pF | met |
 | Wake-up (stretch) | at most 5 us | 4.7 | 4.7 to 12.35 | 5.4 to 7.5 | wakeup | not met |
 
 The ENC and wake-up rows miss only on the extracted core, at ss_hot and ss_cold. The
@@ -82,6 +83,36 @@ held there except the peaking time at 70 C with the passives high, 2.513 us, whi
 listed in `signoff/pending`. A part whose shaper RC sits at 0.87 and at 0.96 of nominal
 was run once on a patched copy, into `doc/rc_case.md` (`make rc-case`, schematic): both
 pick TS = 1 at 27 C and peak within 1.93 to 2.32 us at -20 C and 70 C.
+
+## Model
+
+`bugle/model.py` is a small-signal model of the channel that reads like its equations:
+the CSA as a charge gain 1/Cf with its loop gain and the charge left on the strip, the
+CR-RC with its two time constants around the shaper OTA's finite gain and speed, the
+follower, and the noise as series white, series flicker and parallel terms at the CSA
+input through the CR-RC weighting, plus the sources that do not depend on the strip. The
+bench `model` (`bugle/model_bench.py`, a command bench of `signoff/bugle_strip.toml`) builds
+it at each corner from runs of the same netlists: the MIM values of the netlist at that
+corner, AC runs of the whole channel on 10 and 20 pF, R2's DC curve, and the noise of every
+device at 10 pF. It prints the model's 1-MIP peak, gain and peaking time beside the
+transistors', and the ENC fit a + b Cd of the transistors' `.noise` at 1, 5, 10 and 20 pF.
+The model holds the transistors' peak within 0.6% at every corner (extracted core); its
+ENC slope reads 1.7 to 2 e/pF above the transistors'. `make model-records` runs the records
+that are too long for CI through the model into `doc/model_records.md`: ENC from 0 to
+20 pF, the linearity at 100 charges and the TS pick over the RC range.
+
+`doc/datasheet.md` is the channel's datasheet, with every figure by corner and its source.
+
+## Planted faults
+
+Each fault of `signoff/` is a patch that `signoff run` applies to a copy of the project,
+whose first lines say that it is a deliberate test bug:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/c2_unit_short.patch` | C2 one unit short (eight of nine), drawn so too | row model_gain: the model reads C2 from the extracted netlist, and its gain leaves the window at ff_hot |
+| `tests/faults/miller_cap_small.patch` | the CSA's Miller capacitor drawn at the shift capacitor's 41 x 41 um | row csa_phase_margin_small_strip |
+| `tests/faults/resistor_head_contacts.patch` | one column of contacts short in every resistor head (layout) | LVS of `signoff/bs_csa.toml` |
 
 ## Ports
 
@@ -147,13 +178,15 @@ the table. No GDS is committed.
 |---|---|
 | `spice/` | one block a file, and `bugle_strip.spice`, which wires them |
 | `benches/` | one ngspice deck a bench, and the detector model |
-| `bugle/` | the figures of each bench, computed from the waveforms its deck writes |
+| `bugle/` | the figures of each bench, computed from the waveforms its deck writes; the model (`model.py`) and its bench (`model_bench.py`) |
 | `layout/` | the layout script, the finger merge of the extracted netlists and the plots |
 | `tools/gmid.py` | gm/ID tables of nfet_01v8 and pfet_01v8 from the kit, into `build/gmid/` |
-| `tools/crossings.py`, `tools/rc_case.py` | the runs outside CI and their records in `doc/` |
+| `tools/crossings.py`, `tools/rc_case.py`, `tools/model_records.py` | the runs outside CI and their records in `doc/` |
+| `tools/datasheet_plots.py`, `tools/datasheet_table.py`, `tools/user_figures.py` | the datasheet's plots, its table of figures by corner, and the figures that no row covers |
+| `tests/faults/` | the planted faults, as patches |
 | `signoff/` | the locked limits and corners, the project's configurations and pending list |
 | `crossings/` | the crossing corners, for `make crossings` only |
-| `doc/` | design notes, the design review table, the records of the runs outside CI |
+| `doc/` | the datasheet, design notes, the design review table, the records of the runs outside CI, `plots/` |
 
 `make gmid` builds the tables, and `python3 tools/gmid.py lookup pfet tt 0.5 14` reads a
 point. `make bench BENCH=pulse CORNER=ss_cold` runs one bench at one corner.

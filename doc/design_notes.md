@@ -385,3 +385,37 @@ with a late gain error of 24 to 30%, and 14.6 us at ss_hot (wakeup bench, schema
   netlist, `signoff extract` refused to run while that file did not exist yet, and the
   merge needs Magic's netlist first. Each block's configuration takes the path from a
   variable, which `make extracted` sets empty while Magic extracts.
+
+## Model
+
+The model bench's 1-MIP peak against the transistors' (row model_peak, at most 3%) took
+three attempts, each run with `signoff sim signoff/bugle_strip.toml model` on the extracted
+core.
+
+- **Attempt 1, OTA as a lag.** The shaper OTA entered as a first-order lag fitted to the
+  shaper's closed loop above 100 kHz, and the CSA's open-loop gain was read as drive over
+  IN. The model read 10.2% low at tt. Fitting the closed loop from 3 kHz to 300 kHz gave a
+  complex pole pair (t1 + t2 = 3.0 us, t1 t2 = 2.9 us2) where the two RC products give two
+  real ones: the OTA's finite gain, with the admittance that the current balance leaves at
+  X, raises the gain in the band, which a lag cannot do.
+- **Attempt 2, the OTA around its loop.** The shaper now is Y1 / (Y2 + (Y1 + Y2 + Yx)/A),
+  with A read from X to SHOUT (370 at low frequency, 2.5 MHz unity at tt) and Yx from the
+  current balance at X. The shaper matched its AC run within 1% up to 300 kHz, and the model
+  read 1.9% low at tt. The rest was in the CSA: drive over IN has the wrong sign (about
+  +1250), because the reference side of the input pair follows the output more than IN
+  moves, so IN moves against the charge. The closed loop's capacitance is 2% above the
+  netlist's Cf, and it falls, not rises, on the larger strip.
+- **Attempt 3, the CSA from its closed loop.** The CSA is read from the admittance of its
+  closed loop on 10 and 20 pF, (s Cf + G)(1 + 1/(A0 beta) + s/(beta w_u)): the shift of its
+  capacitance with the strip gives A0 (about -1100, so about 1.2% more charge than Cf alone
+  on 10 pF), and the fall of its unity frequency gives the capacitance at IN (1.4 pF). R2 is
+  read at low frequency and corrected for the OTA's error there. The model now holds the
+  transistors' peak within -0.30 to +0.57% at the five corners.
+- **R2's DC curve.** A DC sweep of a current into X needed gmin stepping at every point,
+  6 minutes a corner, and SHOUT jumped back up at 4 uA. A 1 ms ramp to 3.2 uA gives the same
+  curve within 1.2 mV (the ramp's current into C2) in 16 s.
+- **ENC slope.** With every CSA device taken as a series source, the model's ENC slope was
+  18 e/pF against the transistors' 12.6 at tt. The CSA's bias network and its output
+  resistor do not act at the input: their noise at SHOUT is flat or falls with the strip
+  (by half from 1 to 20 pF, tt). They now go with the fixed sources, and the slope reads
+  14.4 e/pF. The rest of the gap is that fall, which the model does not carry.

@@ -1,0 +1,183 @@
+# bugle-strip datasheet
+
+bugle-strip is a one-channel charge readout hard macro on SKY130 for silicon micro-strip
+trackers. A charge-sensitive amplifier (CSA) integrates the strip's charge, a CR-RC shaper
+turns the step into a pulse at SHOUT that peaks 1.6 to 2.5 us after the hit, and a source
+follower copies SHOUT to BUF for the production tester. The channel is power-pulsed: it
+draws leakage only while PE is low and is back within its gain and baseline about 5 us
+after PE rises (tt). A MIM capacitor injects a test charge set by the tester's current.
+
+## Block diagram
+
+```
+        ICAL   TE
+          |    |
+       +--v----v--+
+       | bs_inject |  ICAL/100 gated by TE into node N, 0.5 pF MIM to IN
+       +----+------+
+            |
+ IN --------+--->[ bs_csa ]--csa_out--->[ bs_shaper ]--+--> SHOUT
+ strip           PMOS-pair folded       R1-C1 in,       |
+                 cascode, PMOS driver,  C2 || 6 Rp back, +-->[ bs_buffer ]--> BUF
+                 Cf 0.85 pF, MOS Rf     TS on C1, C2          NMOS follower
+            ^ vref_csa, pbias, nbias   ^ vref_sh, nbias        ^ nbias
+            +-----------[ bs_bias ]-----------------------------+
+               beta multiplier, filtered bias and references; PE, FS
+```
+
+The shaper's feedback resistor R2 is demagnified: a mirror copies one sixth of the current
+of a 35 kOhm poly resistor Rp into the summing node, so that it acts as about 205 kOhm. The
+CSA and the shaper are drawn (`doc/bs_csa_layout.png`, `doc/bs_shaper_layout.png`); the
+bias generator, the injector and the buffer are schematic.
+
+## Pins
+
+| Pin | Type | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| IN | analog in | strip; electrons flow in; idles at vref_csa, about 0.34 V |
+| SHOUT | analog out | shaper output; baseline 1.15 to 1.27 V over the corners, pulses down by about 1.2 mV/fC |
+| BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.48 V at rest |
+| ICAL | analog in | test current from the tester, sunk by an on-chip mirror of ratio 1/100; tie to VSS when unused |
+| PE | digital in | 1 powers the channel; 0 draws only leakage |
+| FS | digital in | 1 bypasses the bias filters and the high-value resistors; held high while PE is low and for 3 us after PE rises |
+| TE | digital in | while high, ICAL/100 is drawn from node N; a pulse of width T injects (ICAL/100) T of electrons |
+| TS | digital in | static peaking-time select: 0 for 1.75 us, 1 for 2.3 us nominal |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Temperature | -20 to 70 C |
+| Strip | 10 pF with 100 pA of leakage (the specification's detector); 0 to 20 pF were simulated |
+| Input charge | 1 to 100 MIPs, 1 MIP = 24000 electrons = 3.845 fC |
+| BUF load | 20 pF |
+| Pins PE, FS, TE, TS | CMOS levels from a 1 kOhm source with 5 ns edges, as the benches drive them |
+
+## Power-down and wake-up
+
+While PE is low every bias gate is tied to its rail, the CSA output is tied to VSS and IN
+rests at VSS through the reset switch, so the channel draws leakage only (see the current
+with PE low below). FS must be high while PE is low and for 3 us after PE rises. During FS
+the bias filters are driven from low impedances and the CSA's Rf and the shaper's R1 and R2
+are shorted, so every long time constant starts at its final charge. When FS falls, the
+detector's leakage moves from the bypass to Rf and leaves a baseline offset at SHOUT that
+decays over about 60 to 100 us, below 1 mV by 10 us at every corner on the schematic.
+
+TS is chosen per part at 27 C from the tester's own reading, a 10-MIP test injection timed
+from TE rise to the BUF peak: TS is set to 1 when that reading is below 1.85 us, and held at
+every temperature. Test injection must start from a reset node N: before each TE pulse the
+tester raises FS for 2 us and then waits 15 us. For 1 and 10 MIPs at T = 200 ns, ICAL is
+1.9225 uA and 19.225 uA.
+
+## Figures at every corner
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 70 C),
+ff_cold (1.89 V, -20 C) and ff_hot (1.89 V, 70 C), with resistors and capacitors high at ss
+and low at ff. Each figure is the specification's or the project's row as the sign-off
+run judged it, on the whole channel in ngspice with the CSA and the shaper extracted from
+their layout (Magic, capacitance only) and the other blocks as schematics. A range in a
+cell spans the fixed-seed mismatch samples of that corner. Noise is an estimate from
+`.noise`, since ngspice devices are silent in a transient.
+
+<!-- figures: written by tools/datasheet_table.py from a signoff run; do not edit -->
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|---|
+| Peak gain at the shaper output | 1 to 1.4 | mV/fC | 1.156 to 1.206 | 1.023 to 1.064 | 1.027 to 1.068 | 1.309 to 1.354 | 1.32 to 1.383 | bench pulse, 8 samples a corner, transistors, CSA and shaper extracted, the rest schematic |
+| Peaking time at the shaper output | 1.6 to 2.5 | us | 1.792 to 1.969 | 2.18 to 2.396 | 2.309 to 2.497 | 1.673 to 1.89 | 1.816 to 1.961 | bench pulse, 8 samples a corner, transistors, CSA and shaper extracted, the rest schematic |
+| Integral nonlinearity of peak against charge, 1 to 100 MIPs | at most 1 | % FS | 0.1021 | 0.07973 | 0.08642 | 0.09276 | 0.1104 | bench linearity, transistors, CSA and shaper extracted, the rest schematic |
+| ENC at Cd = 10 pF with series, leakage and flicker noise, from .noise | at most 500 | e | 480.8 | 452.1 | 519.5 | 423.4 | 479.3 | bench noise, transistors, CSA and shaper extracted, the rest schematic |
+| ENC slope b of ENC = a + b Cd, fitted at 1, 5, 10 and 20 pF (stretch) | at most 15 | e/pF | 12.62 | 9.805 | 12.01 | 11.47 | 13.75 | bench model, transistors' .noise at 1, 5, 10 and 20 pF, CSA and shaper extracted, the rest schematic |
+| Wake-up from power-enable to baseline within 1 mV and gain within 2% | at most 10 | us | 4.7 | 12.35 | 12.2 | 5.9 | 6.73 | bench wakeup, transistors, CSA and shaper extracted, the rest schematic |
+| Wake-up, stretch goal (stretch) | at most 5 | us | 4.7 | 12.35 | 12.2 | 5.9 | 6.73 | bench wakeup, transistors, CSA and shaper extracted, the rest schematic |
+| Bias generator start-up from power-enable to the reference current within 1% of its settled value, inside the fast-settle interval | at most 2 | us | 0.9753 | 1.209 | 1.242 | 0.7578 | 0.8295 | bench startup, transistors, CSA and shaper extracted, the rest schematic |
+| Supply power with the channel on | at most 0.8 | mW | 0.7861 | n/a | n/a | n/a | n/a | bench power, transistors, CSA and shaper extracted, the rest schematic |
+| Test-injection peak against bench-injected charge at 1 and 10 MIPs, before any trim, at the buffer into 20 pF | at most 10 | % | 2.21 to 2.991 | 0.6377 to 2.649 | 1.722 to 2.362 | 2.102 to 3.718 | 1.799 to 5.085 | bench inject, transistors, CSA and shaper extracted, the rest schematic |
+| Whole channel from power-enable: a 10-MIP hit at the shaper output | 1 to 1.4 | mV/fC | 1.178 | n/a | n/a | n/a | n/a | bench chain, transistors, CSA and shaper extracted, the rest schematic |
+| Whole channel from power-enable: a 10-MIP hit at the shaper output, every corner | 1 to 1.4 | mV/fC | 1.178 | 1.056 | 1.061 | 1.331 | 1.343 | bench chain, transistors, CSA and shaper extracted, the rest schematic |
+| CSA loop phase margin, Cd = 10 pF | at least 45 | deg | 82.21 to 85.69 | 83.37 to 86.32 | 82.22 to 85.62 | 82.29 to 86.04 | 81.75 to 85.52 | bench stability, transistors, CSA and shaper extracted, the rest schematic |
+| Shaper loop phase margin, loaded by the buffer | at least 45 | deg | 66.21 | 66.07 | 66.17 | 63.44 | 63.21 | bench stability, transistors, CSA and shaper extracted, the rest schematic |
+| Model against transistors, 1-MIP peak at the shaper output | at most 3 | % | 0.4978 | 0.2217 | 0.3011 | 0.555 | 0.5711 | bench model, model against transistors, CSA and shaper extracted, the rest schematic |
+| CSA loop phase margin with Cd = 1 pF and with no strip | at least 45 | deg | 58.43 to 65.6 | 63.5 to 69.7 | 59.61 to 66.41 | 57.04 to 64.55 | 55.1 to 63.21 | bench stability, transistors, CSA and shaper extracted, the rest schematic |
+| 10-MIP test injection at BUF with no strip bonded, against the same on the 10 pF strip | at most 10 | % | 0.7376 | 0.6121 | 0.6082 | 1.544 | 1.041 | bench stability, transistors, CSA and shaper extracted, the rest schematic |
+| Baseline settling after power-enable with fixed-seed mismatch samples, for the imbalance of the demagnifier | at most 10 | us | 4.33 to 8.67 | n/a | 11.37 to 13.4 | n/a | 4.65 to 10.4 | bench baseline, 8 samples a corner, transistors, CSA and shaper extracted, the rest schematic |
+| Three-sigma random imbalance of the demagnifier's cancelled current at the summing node X, either sign | -17 to 17 | nA | -8.313 to 9.236 | n/a | -6.623 to 8.842 | n/a | -8.092 to 10.95 | bench imbalance, 30 samples a corner, transistors, CSA and shaper extracted, the rest schematic |
+| Charge left on a 20 pF strip by the CSA, 10-MIP hit at the shaper output against no strip | at most 4 | % | -1.166 | -1.176 | -1.108 | -3.046 | -1.829 | bench charge, transistors, CSA and shaper extracted, the rest schematic |
+| Gain at SHOUT that the model predicts from the netlist's capacitors and the block runs, held to the specification's window | 1 to 1.4 | mV/fC | 1.206 | 1.053 | 1.06 | 1.349 | 1.384 | bench model, model, CSA and shaper extracted, the rest schematic |
+<!-- end of figures -->
+
+The rows that miss their limit are listed in `signoff/pending` with their reasons: the ENC
+at ss_hot and the wake-up at ss_cold and ss_hot on the extracted core, which the schematic
+meets (ENC 394 to 486 e, wake-up 5.4 to 7.5 us, with mismatch 3.4 to 8.6 us).
+
+## The model
+
+A Python model (`bugle/model.py`) describes the channel by its equations: the CSA as a
+charge gain 1/Cf with its loop gain, from which a fraction 1/(A0 beta) of the charge stays
+on the strip, the CR-RC with its two time constants and the shaper OTA's finite gain and
+speed, and the follower. Its noise is a series white, a series flicker and a parallel term
+at the CSA input through the CR-RC weighting, plus the sources that do not depend on the
+strip (shaper, bias, buffer). The model bench (`bugle/model_bench.py`) builds it at each
+corner from block runs of the same netlists: the MIM values from the netlist at the corner,
+the CSA's closed loop on two strips, R1, R2 and the OTA from AC runs of the shaper in the
+channel, R2's DC curve, and the noise of every device at 10 pF. It then compares the model
+with the transistors. The figures below are the model bench's, extracted core.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| 1-MIP gain at SHOUT, transistors (mV/fC) | 1.200 | 1.055 | 1.063 | 1.342 | 1.376 | model bench, transistors |
+| 1-MIP gain at SHOUT, model (mV/fC) | 1.206 | 1.053 | 1.060 | 1.349 | 1.384 | model bench, model |
+| model against transistors, 1-MIP peak (%) | +0.50 | -0.22 | -0.30 | +0.56 | +0.57 | model bench |
+| peaking time, transistors (us) | 1.843 | 2.250 | 2.367 | 1.728 | 1.860 | model bench, transistors |
+| peaking time, model (us) | 1.863 | 2.265 | 2.370 | 1.741 | 1.879 | model bench, model |
+| ENC at 10 pF, transistors (e) | 481 | 452 | 519 | 423 | 479 | model bench, `.noise` |
+| ENC = a + b Cd, transistors (e, e/pF) | 376 + 12.6 Cd | 373 + 9.8 Cd | 420 + 12.0 Cd | 330 + 11.5 Cd | 365 + 13.8 Cd | model bench, `.noise` at 1, 5, 10, 20 pF |
+| ENC = a + b Cd, model (e, e/pF) | 352 + 14.4 Cd | 353 + 11.6 Cd | 402 + 13.7 Cd | 303 + 13.4 Cd | 337 + 15.7 Cd | model bench, model |
+| INL at 8 charges, 1 to 100 MIPs, model (% FS) | 0.079 | 0.075 | 0.075 | 0.089 | 0.042 | model bench, model |
+
+TS is 0 at tt and the ss corners and 1 at the ff corners, as the tester's pick gives. The
+model holds the transistors' peak within 0.6% at every corner. Its ENC slope is 1.7 to
+2.0 e/pF above the transistors' because the noise of the CSA's bias network, which the
+model carries at its 10 pF value, falls on the larger strips in the transistors.
+
+Records too long for CI run through the model (`make model-records`, `doc/model_records.md`):
+ENC from 0 to 20 pF at every corner, the linearity at 100 charges from 1 to 100 MIPs
+(0.07 to 0.16% of full scale), and the TS pick over RC factors of 0.74 to 1.3 at -20, 27 and
+70 C, where every part lands within 1.6 to 2.5 us.
+
+## Curves
+
+Each plot names its run in `doc/plots/README.md`. All are at tt on the extracted core.
+
+SHOUT pulses at 1, 10 and 100 MIPs for both TS settings (bench pulse, and the deck
+`tools/decks/pulse_ts.sp` for the setting that the pick did not choose):
+
+![Pulse shapes](plots/pulse_shapes.png)
+
+Peak against charge with the INL, 0.102% of full scale (bench linearity):
+
+![Linearity](plots/linearity.png)
+
+ENC against the strip at every corner with the tt fit, and the noise by block at 10 pF
+(model bench, model lines and transistor dots):
+
+![ENC against the strip](plots/enc_vs_cd.png)
+
+The wake-up from the PE step, 4.7 us to a baseline within 1 mV (bench wakeup):
+
+![Wake-up](plots/wakeup.png)
+
+Test injection against the same bench charge at BUF, from +2.7% at 1 MIP to -2.3% at 20 MIPs
+(deck `tools/decks/inject_sweep.sp`):
+
+![Test injection](plots/injection.png)
+
+The drawn blocks, from the GDS that CI builds:
+
+![bs_csa](bs_csa_layout.png)
+![bs_shaper](bs_shaper_layout.png)
+
+## Questions the rows do not cover
+
+<!-- user figures -->
