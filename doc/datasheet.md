@@ -143,7 +143,7 @@ model carries at its 10 pF value, falls on the larger strips in the transistors.
 
 Records too long for CI run through the model (`make model-records`, `doc/model_records.md`):
 ENC from 0 to 20 pF at every corner, the linearity at 100 charges from 1 to 100 MIPs
-(0.07 to 0.16% of full scale), and the TS pick over RC factors of 0.74 to 1.3 at -20, 27 and
+(0.07 to 0.17% of full scale), and the TS pick over RC factors of 0.74 to 1.3 at -20, 27 and
 70 C, where every part lands within 1.6 to 2.5 us.
 
 ## Curves

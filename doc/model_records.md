@@ -37,10 +37,10 @@ The peak at SHOUT at 100 charges from 1 to 100 MIPs, each on R2's DC curve, on a
 
 | Corner | INL (% of full scale) | full scale (mV) |
 |---|---|---|
-| tt | 0.149 | 479 |
-| ss_cold | 0.132 | 419 |
-| ss_hot | 0.140 | 418 |
-| ff_cold | 0.164 | 540 |
+| tt | 0.150 | 479 |
+| ss_cold | 0.139 | 419 |
+| ss_hot | 0.153 | 417 |
+| ff_cold | 0.165 | 540 |
 | ff_hot | 0.068 | 524 |
 
 ## TS pick over the RC range
