@@ -4,7 +4,7 @@ BENCH ?= chain
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all deps gmid test bench layout extracted plots signoff crossings rc-case clean
+.PHONY: all deps gmid test bench layout extracted plots signoff crossings rc-case user-figures clean
 
 all: test signoff
 
@@ -46,6 +46,10 @@ crossings: $(STAMP) extracted
 # the shaper's RC at 0.87 and 0.96 of nominal on a patched copy, into doc/rc_case.md
 rc-case: $(STAMP)
 	$(PYTHON) tools/rc_case.py
+
+# recovery, BUF range, supply ripple and standby current, into doc/user_figures.md
+user-figures: $(STAMP) extracted
+	$(PYTHON) tools/user_figures.py
 
 # one bench at one corner, while designing
 bench: $(STAMP)
