@@ -4,7 +4,8 @@ BENCH ?= chain
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all deps gmid test bench layout extracted plots signoff crossings rc-case datasheet-plots model-records clean
+.PHONY: all deps gmid test bench layout extracted plots signoff crossings rc-case datasheet-plots \
+	model-records user-figures clean
 
 all: test signoff
 
@@ -59,6 +60,10 @@ model-records: $(STAMP) extracted
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 \
 	  --out build/records
 	$(PYTHON) tools/model_records.py build/records
+
+# recovery, BUF range, supply ripple and standby current, into doc/user_figures.md
+user-figures: $(STAMP) extracted
+	$(PYTHON) tools/user_figures.py
 
 # one bench at one corner, while designing
 bench: $(STAMP)
