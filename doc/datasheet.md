@@ -78,8 +78,11 @@ ff_cold (1.89 V, -20 C) and ff_hot (1.89 V, 70 C), with resistors and capacitors
 and low at ff. Each figure is the specification's or the project's row as the sign-off
 run judged it, on the whole channel in ngspice with the CSA and the shaper extracted from
 their layout (Magic, capacitance only) and the other blocks as schematics. A range in a
-cell spans the fixed-seed mismatch samples of that corner. Noise is an estimate from
-`.noise`, since ngspice devices are silent in a transient.
+cell spans the fixed-seed mismatch samples of that corner, and for the imbalance it is the
+three-sigma band about the mean. Noise is an estimate from `.noise`, since ngspice devices
+are silent in a transient. The table is written by `tools/datasheet_table.py` from the
+`spec/values.csv` of a whole `signoff run signoff/bugle_strip.toml`; n/a marks a corner
+that the row does not run.
 
 <!-- figures: written by tools/datasheet_table.py from a signoff run; do not edit -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
@@ -180,4 +183,48 @@ The drawn blocks, from the GDS that CI builds:
 
 ## Questions the rows do not cover
 
-<!-- user figures -->
+These figures come from `make user-figures` (`tools/user_figures.py`, `doc/user_figures.md`,
+which gives every run), on the whole channel with the CSA and the shaper extracted, without
+mismatch. Recovery, the BUF range and the supply ripple were run at tt, ss_cold and ff_hot
+only; the current with PE low at every corner.
+
+**Recovery after the largest hit.** After 100 MIPs the CSA output returns through Rf at a
+few hundred picoamperes, and SHOUT sits 1.3 to 4 mV above its baseline until csa_out is
+back.
+
+| Corner | 100-MIP peak (mV) | Baseline within 1 mV after | 1-MIP gain within 2% from |
+|---|---|---|---|
+| tt | 447 | 1.03 ms | 20 us, the first probe (worst +1.7%) |
+| ss_cold | 397 | 1.43 ms | 20 us, the first probe (worst +1.3%) |
+| ff_hot | 510 | 0.76 ms | 0.75 ms (+2.8 to +3.3% from 20 us to 0.5 ms) |
+
+**Linear range at BUF.** SHOUT is linear to 100 MIPs (INL 0.08 to 0.11% of full scale), but
+the follower bends at the bottom of its swing. A least-squares line through the BUF peaks
+from 1 MIP up to the charge stays within 1% of its full scale up to:
+
+| Corner | BUF at rest (V) | Linear to 1% up to | 1 to 100 MIPs at BUF |
+|---|---|---|---|
+| tt | 0.442 | 75 MIPs | 2.6% |
+| ss_cold | 0.441 | 95 MIPs | 1.2% |
+| ff_hot | 0.443 | 60 MIPs | 4.3% |
+
+A tester that reads charges above 60 MIPs must read SHOUT, or correct BUF by its curve.
+
+**Supply ripple at SHOUT.** The gain from VDD to SHOUT at the operating point is only
+-13 to -15 dB up to 100 kHz and -5 to -7 dB at 1 MHz, so SHOUT's baseline follows VDD by
+about 0.18 V/V. 1 mV of supply ripple in the shaper's band moves SHOUT by about 0.2 mV,
+the peak of about 0.16 fC (1000 electrons). The supply of the channel must be kept apart
+from switching logic and filtered.
+
+| Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|---|---|
+| tt | -15.2 dB | -14.1 dB | -13.3 dB | -6.0 dB | -11.9 dB |
+| ss_cold | -15.0 dB | -14.2 dB | -14.6 dB | -5.4 dB | -13.3 dB |
+| ff_hot | -14.7 dB | -13.7 dB | -13.1 dB | -7.4 dB | -10.0 dB |
+
+**Current with PE low.** With PE low, FS high, TE low and ICAL tied to VSS, the channel
+draws leakage only, settled over 1 to 2 ms after PE falls:
+
+| tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| 5.9 nA | 0.55 nA | 8.9 nA | 4.3 nA | 384 nA |
