@@ -280,28 +280,6 @@ def parameters(ac, ac_wide, caps, ts, cd, cd_wide):
 
 # NOISE
 
-def noise_parts(path):
-    """onoise_total and, for every device, its total and flicker noise at SHOUT (V rms)."""
-    values = {key[len("onoise_total") + 1:]: value
-              for key, value, _ in read_assignments(path, lambda key: key.startswith("onoise_total"),
-                                                    "noise listing")}
-    if "" not in values:
-        raise MeasureError(f"{path}: no onoise_total")
-    total = values.pop("")
-    devices = {}
-    for key, value in values.items():
-        if key.rpartition(".")[0] in values:
-            continue
-        stem, _, part = key.rpartition("_")
-        if part in ("thermal", "1overf") and stem in values:
-            continue
-        flicker = values.get(key + ".1overf", values.get(key + "_1overf", 0.0))
-        devices[key] = (value, flicker)
-    if not devices:
-        raise MeasureError(f"{path}: no device entries beside onoise_total")
-    return total, devices
-
-
 def csa_nets(text):
     """Nets of every instance of the CSA, by lower-case instance name."""
     nets = {}
@@ -414,7 +392,7 @@ def evaluate(folder):
     transistor_enc, model_enc = [], []
     nets = csa_nets((folder / "cells.spice").read_text())
     for strip in STRIPS_PF:
-        total, devices = noise_parts(folder / f"noise_{strip}p.txt")
+        total, devices = bugle_noise.read_parts(folder / f"noise_{strip}p.txt")
         powers[strip] = noise_powers(total, devices, nets)
         transistor_enc.append(measure.enc_electrons(total, pulses[strip][0][0], charge))
     terms = model.densities(channel, reference, powers[REFERENCE_PF])

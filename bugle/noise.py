@@ -67,8 +67,9 @@ def read_spectrum(path):
     return wave["x"], wave["onoise"]
 
 
-def read_totals(path):
-    """onoise_total and the integrated noise (V rms) of every device, from 'print all'."""
+def read_parts(path):
+    """onoise_total and, for every device, its integrated noise and the flicker part of it
+    (V rms), from 'print all'."""
     values = {}
     for key, value, line in read_assignments(path, lambda key: key.startswith(TOTAL),
                                              "noise listing"):
@@ -86,10 +87,17 @@ def read_totals(path):
         stem, _, part = key.rpartition("_")
         if part in ("thermal", "1overf") and stem in values:
             continue
-        devices[key[len(TOTAL) + 1:]] = value
+        flicker = values.get(key + ".1overf", values.get(key + "_1overf", 0.0))
+        devices[key[len(TOTAL) + 1:]] = (value, flicker)
     if not devices:
         raise MeasureError(f"{path}: no device entries beside {TOTAL}")
     return total, devices
+
+
+def read_totals(path):
+    """onoise_total and the integrated noise (V rms) of every device, from 'print all'."""
+    total, devices = read_parts(path)
+    return total, {device: rms for device, (rms, _) in devices.items()}
 
 
 def instance_path(device):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bugle import model, model_bench
+from bugle import noise as bugle_noise
 from bugle.waves import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -113,7 +114,7 @@ def test_capacitor_deck_lists_every_size():
 
 def test_noise_groups_follow_the_csa_nets():
     nets = model_bench.csa_nets((CASES / "model_cells.spice").read_text())
-    total, devices = model_bench.noise_parts(CASES / "model_noise.txt")
+    total, devices = bugle_noise.read_parts(CASES / "model_noise.txt")
     groups = {device: model_bench.noise_group(device, nets) for device in devices}
     assert groups["m.xdut.xcsa.xpair_in.msky130_fd_pr__pfet_01v8"] == "series"
     assert groups["m.xdut.xcsa.xrf.msky130_fd_pr__nfet_01v8"] == "parallel"
@@ -126,7 +127,7 @@ def test_noise_groups_follow_the_csa_nets():
 
 def test_noise_powers_split_white_and_flicker():
     nets = model_bench.csa_nets((CASES / "model_cells.spice").read_text())
-    total, devices = model_bench.noise_parts(CASES / "model_noise.txt")
+    total, devices = bugle_noise.read_parts(CASES / "model_noise.txt")
     powers = model_bench.noise_powers(total, devices, nets)
     assert powers["series_flicker"] == pytest.approx(18e-6 ** 2)
     assert powers["series_white"] == pytest.approx(30e-6 ** 2 - 18e-6 ** 2 + 10e-6 ** 2)
@@ -140,17 +141,17 @@ def test_noise_that_does_not_add_up_or_is_missing_fails(tmp_path):
     short = tmp_path / "short.txt"
     short.write_text(text.replace("onoise_total = 4.5825756950e-05", "onoise_total = 9e-05"))
     with pytest.raises(MeasureError):
-        model_bench.noise_powers(*model_bench.noise_parts(short), nets)
+        model_bench.noise_powers(*bugle_noise.read_parts(short), nets)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(text.replace("= 2.0000000000e-05", "= twenty", 1))
     with pytest.raises(MeasureError):
-        model_bench.noise_parts(garbled)
+        bugle_noise.read_parts(garbled)
     with pytest.raises(MeasureError):
-        model_bench.noise_parts(tmp_path / "absent.txt")
+        bugle_noise.read_parts(tmp_path / "absent.txt")
     stranger = tmp_path / "stranger.txt"
     stranger.write_text(text.replace("xsink_source", "xnowhere"))
     with pytest.raises(MeasureError):
-        model_bench.noise_powers(*model_bench.noise_parts(stranger), nets)
+        model_bench.noise_powers(*bugle_noise.read_parts(stranger), nets)
 
 
 # FIGURES
