@@ -294,15 +294,19 @@ def plot_linearity(runs, path):
     mips.set_xlabel("Charge (MIPs)")
     top.set_title("Linearity, 1 to 100 MIPs, tt, 1.8 V, 27 C")
     top.legend(loc="upper left", fontsize=7)
-    bottom.axhline(0, color="0.6", lw=1)
-    bottom.plot(femto, residue, "o-", color="tab:blue", ms=4, lw=0.8)
-    bottom.set_ylabel("Residue (% FS)")
-    bottom.set_xlabel("Charge (fC)")
+    _deviation(bottom, femto, residue, "Charge (fC)", "Residue (% FS)")
     bottom.set_xlim(0, femto.max() * 1.03)
     bottom.text(0.99, 0.9, f"INL {inl:.3f}% of {heights.max() * 1e3:.0f} mV",
                 transform=bottom.transAxes, ha="right", va="top")
     _save(figure, path)
     return {"inl_pct": inl, "slope_mv_fc": slope * 1e-12, "full_scale_mv": heights.max() * 1e3}
+
+
+def _deviation(axis, x, y, xlabel, ylabel):
+    axis.axhline(0, color="0.6", lw=1)
+    axis.plot(x, y, "o-", color="tab:blue", ms=4, lw=0.8)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
 
 
 def plot_wakeup(runs, path):
@@ -375,10 +379,7 @@ def plot_injection(runs, path):
     left.set_xlabel("BUF peak, bench charge (mV)")
     left.set_ylabel("BUF peak, test injection (mV)")
     left.legend(loc="upper left", fontsize=7)
-    right.axhline(0, color="0.6", lw=1)
-    right.plot(mips, error, "o-", color="tab:blue", ms=4, lw=0.8)
-    right.set_xlabel("Charge (MIPs)")
-    right.set_ylabel("Test over bench, less 1 (%)")
+    _deviation(right, mips, error, "Charge (MIPs)", "Test over bench, less 1 (%)")
     bound = max(3.0, 1.3 * float(np.max(np.abs(error))))
     right.set_ylim(-bound, bound)
     figure.suptitle("Test injection at BUF, TE 200 ns, 1.9225 uA of ICAL a MIP, tt, 1.8 V, 27 C",
