@@ -121,7 +121,7 @@ whose first lines say that it is a deliberate test bug:
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | IN | analog in | strip; electrons flow in; idles at vref_csa, about 0.34 V |
 | SHOUT | analog out | shaper output; baseline 1.15 to 1.27 V over the corners, pulses down by about 1.2 mV/fC |
-| BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.48 V at rest |
+| BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.44 V at rest |
 | ICAL | analog in | test current from the tester, sunk by an on-chip mirror of ratio 1/100; tie to VSS when unused |
 | PE | digital in | 1 powers the channel; 0 draws only leakage |
 | FS | digital in | 1 bypasses the bias filters and the high-value resistors; held high while PE is low and for 3 us after PE rises |
@@ -211,9 +211,14 @@ cores of this project's build machine):
 | linearity | 100 |
 | wakeup | 133 |
 | inject | 198 |
+| model | 96 |
 
-The full run makes 195 such runs (five corners; eight mismatch samples for the pulse rows
+The model bench's time is that of the whole command at tt in the latest CI run (its
+capacitor deck and its channel deck, one after the other); the others are from the earlier
+full run. The full run made 195 such runs (five corners; eight mismatch samples for the pulse rows
 and, at three corners, for the baseline; thirty at three corners for the imbalance) and
-took 103 CPU minutes. The whole CI job (`bash .ci/run` on a clean clone with an empty HOME:
-the tests, the layout and its extraction, the three configurations of `signoff/` and
-the pending list) took 1002 s of wall time on the eight cores.
+took 103 CPU minutes; the model bench adds five more, and the two circuit faults rerun
+their rows at every corner on a rebuilt copy. The whole CI job (`bash .ci/run` on a clean
+clone with an empty HOME: the tests, the layout and its extraction, the three
+configurations of `signoff/`, the planted faults and the pending list) took 1208 s of wall
+time on the eight cores.

@@ -37,7 +37,7 @@ bias generator, the injector and the buffer are schematic.
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | IN | analog in | strip; electrons flow in; idles at vref_csa, about 0.34 V |
 | SHOUT | analog out | shaper output; baseline 1.15 to 1.27 V over the corners, pulses down by about 1.2 mV/fC |
-| BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.48 V at rest |
+| BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.44 V at rest |
 | ICAL | analog in | test current from the tester, sunk by an on-chip mirror of ratio 1/100; tie to VSS when unused |
 | PE | digital in | 1 powers the channel; 0 draws only leakage |
 | FS | digital in | 1 bypasses the bias filters and the high-value resistors; held high while PE is low and for 3 us after PE rises |
@@ -124,7 +124,7 @@ at the CSA input through the CR-RC weighting, plus the sources that do not depen
 strip (shaper, bias, buffer). The model bench (`bugle/model_bench.py`) builds it at each
 corner from block runs of the same netlists: the MIM values from the netlist at the corner,
 the CSA's closed loop on two strips, R1, R2 and the OTA from AC runs of the shaper in the
-channel, R2's DC curve, and the noise of every device at 10 pF. It then compares the model
+channel, R2's large-signal curve from a slow current ramp, and the noise of every device at 10 pF. It then compares the model
 with the transistors. The figures below are the model bench's, extracted core.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
@@ -151,7 +151,9 @@ ENC from 0 to 20 pF at every corner, the linearity at 100 charges from 1 to 100 
 
 ## Curves
 
-Each plot names its run in `doc/plots/README.md`. All are at tt on the extracted core.
+The plots of `tools/datasheet_plots.py` name their runs in `doc/plots/README.md`; the ENC
+plot is written by `tools/model_records.py` from the model bench runs behind
+`doc/model_records.md`. All are on the extracted core.
 
 SHOUT pulses at 1, 10 and 100 MIPs for both TS settings (bench pulse, and the deck
 `tools/decks/pulse_ts.sp` for the setting that the pick did not choose):

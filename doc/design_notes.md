@@ -304,7 +304,9 @@ with a late gain error of 24 to 30%, and 14.6 us at ss_hot (wakeup bench, schema
   without it. The parts do not add up at ss_hot, where the ideal references leave a
   larger error than the real ones, so the imbalance at X and the switch charge were not
   split out of the rest. The random imbalance at X is held by the imbalance row and was
-  not run in this table.
+  not run in this table, and the table was not run on the extracted core, whose wake-up
+  misses 10 us at ss_cold and ss_hot (rows wakeup and wakeup_mismatch in
+  `signoff/pending`).
 
 | at 10 us after PE | tt | ss_hot | ff_hot |
 |---|---|---|---|
