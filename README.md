@@ -35,8 +35,8 @@ bias, injector and buffer are schematic. The extracted figures below come from o
 which runs what `signoff run` runs. The schematic column comes from the same benches with
 `--schematic`. The tt column is the typical corner (1.8 V, 27 C), over eight fixed-seed
 mismatch samples where the row has them; the corners column spans tt, ss_cold, ss_hot,
-ff_cold and ff_hot. Unmet rows and the parts of the specification not built yet are
-listed in `signoff/pending`.
+ff_cold and ff_hot. Every part of the specification is built; the unmet rows are listed
+in `signoff/pending` with their figures.
 
 | Row | Limit | tt, extracted | Corners, extracted | Corners, schematic | Bench | Status |
 |---|---|---|---|---|---|---|
