@@ -7,8 +7,6 @@ from scipy import signal
 from bugle.measure import ELECTRON
 from bugle.waves import MeasureError
 
-BOLTZMANN = 1.380649e-23
-EULER = np.e
 
 
 @dataclass(frozen=True)
@@ -140,15 +138,6 @@ def pulse_peak(channel, cd, charge, output="shout", span=20e-6, points=20001):
     return peak(t, pulse(channel, cd, charge, t, output))
 
 
-def crrc_peak(tau1, tau2):
-    """Peak of (e^-t/t2 - e^-t/t1) t2/(t2 - t1), the CR-RC step response to C1/C2 = 1, and its time."""
-    if np.isclose(tau1, tau2, rtol=1e-9):
-        return 1 / EULER, tau1
-    t_peak = tau1 * tau2 * np.log(tau2 / tau1) / (tau2 - tau1)
-    height = tau2 / (tau2 - tau1) * (np.exp(-t_peak / tau2) - np.exp(-t_peak / tau1))
-    return float(height), float(t_peak)
-
-
 # NOISE
 
 def frequencies(low=1.0, high=100e6, per_decade=200):
@@ -219,28 +208,9 @@ def fit_line(cd, values):
     return float(offset), float(slope)
 
 
-def crrc_enc_white_series(density, c_total, tau):
-    """Closed form for equal time constants: ENC^2 = (e^2/8) C^2 e_n^2 / tau, in electrons."""
-    return EULER * c_total * np.sqrt(density / (8 * tau)) / ELECTRON
-
-
-def crrc_enc_parallel(density, tau):
-    """Closed form for equal time constants: ENC^2 = (e^2/8) i_n^2 tau."""
-    return EULER * np.sqrt(density * tau / 8) / ELECTRON
-
-
-def crrc_enc_flicker(coefficient, c_total):
-    """Closed form for equal time constants and A_f/f: ENC^2 = (e^2/2) A_f C^2."""
-    return EULER * c_total * np.sqrt(coefficient / 2) / ELECTRON
-
-
 def with_ts(channel, c1_extra, c2_extra):
     """The channel with the TS parts of C1 and C2 switched in."""
     return replace(channel, c1=channel.c1 + c1_extra, c2=channel.c2 + c2_extra)
-
-
-def thermal_density(resistance, temperature_c):
-    return 4 * BOLTZMANN * (temperature_c + 273.15) * resistance
 
 
 # LARGE SIGNAL

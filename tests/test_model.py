@@ -15,6 +15,12 @@ def ideal(r_series=100e3, r2=250e3, c1=20e-12, c2=8e-12, cf=1e-12):
                          ota_unity=np.inf)
 
 
+def crrc_peak(tau1, tau2):
+    """Peak of (e^-t/t2 - e^-t/t1) t2/(t2 - t1) and its time, for unequal time constants."""
+    t_peak = tau1 * tau2 * np.log(tau2 / tau1) / (tau2 - tau1)
+    return tau2 / (tau2 - tau1) * (np.exp(-t_peak / tau2) - np.exp(-t_peak / tau1)), t_peak
+
+
 # PULSE
 
 def test_equal_time_constants_peak_at_tau_with_c1_over_e_cf_c2():
@@ -37,8 +43,8 @@ def test_unequal_time_constants_in_both_orders(r_series, r2):
 
 def test_swapped_time_constants_give_another_peak():
     # 1 and 2 us either way round peak at the same time but at heights 2 to 1 apart
-    first = model.crrc_peak(1e-6, 2e-6)
-    second = model.crrc_peak(2e-6, 1e-6)
+    first = crrc_peak(1e-6, 2e-6)
+    second = crrc_peak(2e-6, 1e-6)
     assert first[1] == pytest.approx(second[1])
     assert first[0] / second[0] == pytest.approx(2.0)
     channel = ideal(r_series=50e3, r2=250e3)
@@ -95,8 +101,7 @@ def test_white_series_noise_gives_the_crrc_closed_form():
     c_total = CD + channel.cf
     density = 1e-18
     found = model.enc(channel, model.Noise(density, 0, 0, 0), CD)
-    assert found == pytest.approx(model.crrc_enc_white_series(density, c_total, 2e-6), rel=2e-3)
-    # (e^2/8) C^2 e_n^2 / tau, typed out
+    # (e^2/8) C^2 e_n^2 / tau
     assert found == pytest.approx(np.e * c_total * np.sqrt(density / 8 / 2e-6) / ELECTRON,
                                   rel=2e-3)
 

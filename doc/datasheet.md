@@ -4,8 +4,9 @@ bugle-strip is a one-channel charge readout hard macro on SKY130 for silicon mic
 trackers. A charge-sensitive amplifier (CSA) integrates the strip's charge, a CR-RC shaper
 turns the step into a pulse at SHOUT that peaks 1.6 to 2.5 us after the hit, and a source
 follower copies SHOUT to BUF for the production tester. The channel is power-pulsed: it
-draws leakage only while PE is low and is back within its gain and baseline about 5 us
-after PE rises (tt). A MIM capacitor injects a test charge set by the tester's current.
+draws leakage only while PE is low and is back within its gain and baseline 4.7 us after
+PE rises (wakeup bench, tt, extracted core). A MIM capacitor injects a test charge set by
+the tester's current.
 
 ## Block diagram
 
@@ -36,8 +37,8 @@ bias generator, the injector and the buffer are schematic.
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | IN | analog in | strip; electrons flow in; idles at vref_csa, about 0.34 V |
-| SHOUT | analog out | shaper output; baseline 1.15 to 1.27 V over the corners, pulses down by about 1.2 mV/fC |
-| BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.44 V at rest |
+| SHOUT | analog out | shaper output; baseline 1.15 to 1.27 V over the corners (noise bench), pulses down by about 1.2 mV/fC |
+| BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.44 V at rest (`tools/decks/user_buf.sp`, tt, ss_cold, ff_hot) |
 | ICAL | analog in | test current from the tester, sunk by an on-chip mirror of ratio 1/100; tie to VSS when unused |
 | PE | digital in | 1 powers the channel; 0 draws only leakage |
 | FS | digital in | 1 bypasses the bias filters and the high-value resistors; held high while PE is low and for 3 us after PE rises |

@@ -421,3 +421,9 @@ core.
   resistor do not act at the input: their noise at SHOUT is flat or falls with the strip
   (by half from 1 to 20 pF, tt). They now go with the fixed sources, and the slope reads
   14.4 e/pF. The rest of the gap is that fall, which the model does not carry.
+- **Model bench under the C2 fault.** With C2 one unit short, the 100-MIP peak at ff_cold
+  drew more current into X than the 3.2 uA ramp covered, and the bench stopped with no
+  figure, so the fault run read as a crash, not a catch (full `signoff run`). The ramp now
+  reaches 3.6 uA, and the model's INL is taken over the charges that the curve reaches,
+  with `model_inl_top_mips` printed beside it. The fault is caught by model_gain at ff_cold
+  and ff_hot.
