@@ -44,7 +44,7 @@ plots: layout
 crossings: $(STAMP) extracted
 	$(PYTHON) tools/crossings.py
 
-# the shaper's RC at 0.87 and 0.96 of nominal on a patched copy, into doc/rc_case.md
+# the shaper's RC at 0.87 and 1.015 of nominal on a patched copy, into doc/rc_case.md
 rc-case: $(STAMP)
 	$(PYTHON) tools/rc_case.py
 

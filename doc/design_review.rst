@@ -212,3 +212,9 @@ order.
      - none
      - No action.
      - stability bench at 0, 1, 10 and 20 pF
+   * - F7
+     - Peaking 2.55 us at ff, passives high, 70 C, 1.89 V: TS = 0 sat high; common-gate
+       VSD shrank with VDD.
+     - misses peaking
+     - Folded cascode under the common-gate device; RC recentred; TS step 3/8.
+     - pulse bench at the crossings

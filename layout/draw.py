@@ -857,12 +857,13 @@ SHAPER_MATCHED = [
     # demagnifier: the output unit sits between the six diode units
     ("n", "vss", [f"xout_diode{k}" for k in range(6)] + ["xout"],
      "AAAABBBBCCCCGGGGDDDDEEEEFFFF", 1),
-    # standing-current units: the add source's two among the follower's five
-    ("n", "vss", [f"xfvf_sink{k}" for k in range(5)] + ["xadd_sink0", "xadd_sink1"],
-     "AAAABBBBFFFFCCCCGGGGDDDDEEEE", 1),
-    # add diode on both sides of the add source, the cancelling copy in the middle
-    ("p", "vdd", ["xadd_diode", "xadd", "xcancel"],
-     "A" * 12 + "B" * 12 + "C" * 6 + "B" * 12 + "A" * 12, 1),
+    # standing-current units: the add source's two among the common gate's six
+    ("n", "vss", [f"xfvf_sink{k}" for k in range(6)] + ["xadd_sink0", "xadd_sink1"],
+     "AAAABBBBGGGGCCCCDDDDHHHHEEEEFFFF", 1),
+    # add diode on both sides of the add source, the fold's source and the cancelling
+    # copy in the middle
+    ("p", "vdd", ["xadd_diode", "xadd", "xcancel", "xfvf_source"],
+     "A" * 12 + "B" * 12 + "D" * 6 + "C" * 6 + "D" * 6 + "B" * 12 + "A" * 12, 1),
 ]
 SHAPER_STACKS = []
 SHAPER_OUTER = ["x", "vss"]

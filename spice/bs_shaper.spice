@@ -12,7 +12,7 @@ xts_inv_p ts_b ts vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.5
 * FS shorts all of R1 but its last 3 kOhm, which keeps C1 from loading the CSA's
 * output directly. C1 must follow csa_out and X within millivolts when FS falls,
 * since any charge left on it comes out as a slow pulse at SHOUT.
-xr1 csa_out r1_tap vss sky130_fd_pr__res_high_po w=1.41 l=288.2  $ 66.9 kOhm, with the CSA's 8 kOhm sets the peaking time of the extracted chain
+xr1 csa_out r1_tap vss sky130_fd_pr__res_high_po w=1.41 l=268.2  $ 62.3 kOhm, with the CSA's 8 kOhm sets the peaking time of the extracted chain
 xr1_end r1_tap input vss sky130_fd_pr__res_high_po w=1.41 l=13  $ 3 kOhm left during FS
 xc1_1 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ C1 20.5 pF, 24 units of the Cf size, matched to C2 in one array with a dummy ring
 xc1_2 input x sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
@@ -50,13 +50,14 @@ xc2_6 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xc2_7 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xc2_8 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xc2_9 x shout sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
-xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=150.2  $ Rp 34.9 kOhm, R2 is 6 times Rp, 210 kOhm
+xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=141.3  $ Rp 32.9 kOhm, R2 is 6 times Rp, 197 kOhm
 
 * PEAKING TIME SELECT
-* A third more C1 and C2 is switched in at X, which holds still at vref_sh, so the
-* switches carry signal at one fixed voltage. A third rather than 31% makes up for the
-* OTA's fixed delay. Unused, each part is shorted on itself.
-xc1_ts_1 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ a third of C1, 8 units
+* Three eighths more C1 and C2 is switched in at X, which holds still at vref_sh, so
+* the switches carry signal at one fixed voltage. The step is that wide so that a part
+* with high passives keeps margin below 2.5 us at TS = 0 and a fast cold part keeps it
+* above 1.6 us at TS = 1. Unused, each part is shorted on itself.
+xc1_ts_1 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ 3/8 of C1, 9 units
 xc1_ts_2 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xc1_ts_3 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xc1_ts_4 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
@@ -64,13 +65,15 @@ xc1_ts_5 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xc1_ts_6 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xc1_ts_7 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xc1_ts_8 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc1_ts_9 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xts_c1_n c1_ts ts x vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ 8 reference gates, X sits in the dead band
 xts_c1_p c1_ts ts_b x vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28  $ 8 reference gates
 xts_c1_off_n c1_ts ts_b input vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries no signal
 xts_c1_off_p c1_ts ts input vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ carries no signal
-xc2_ts_1 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ a third of C2, 3 units
+xc2_ts_1 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3  $ 3/8 of C2, 3.375 units
 xc2_ts_2 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xc2_ts_3 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xc2_ts_small shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=12.43 l=12.43  $ 0.375 unit, so C2's part is 3/8 of C1's
 xts_c2_n c2_ts ts x vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 4 reference gates
 xts_c2_p c2_ts ts_b x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  $ 4 reference gates
 xts_c2_off_n c2_ts ts_b shout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries no signal
@@ -122,8 +125,26 @@ xfs_rp_p fs_rp fs_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.3
 * and a copy of it, divided by six, reaches X. R2 is 6 Rp.
 * The common-gate stage takes its gate from pe_b, which is vss while PE is high, so
 * that it cannot conduct from the held-up follow node while PE is low.
-xcommon_gate follow pe_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ gm/ID 12 at 0.93 uA, pfet tt; 24 um2 for flicker, since its noise is the baseline's; narrow enough to stay saturated at ff_hot
-xfollow mirror_in follow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 0.53 uA standing, 15 uA at 100 MIPs; long, so follow sits 0.23 V below mirror_in at ff_hot
+* Its drain reaches follow through a folded NMOS cascode, so its VSD is mirror_in less
+* the cascode's bias, about 0.6 to 0.7 V, and does not shrink as VDD lifts follow.
+xcommon_gate cg_out pe_b mirror_in vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ gm/ID 12 at 0.93 uA, pfet tt; 24 um2 for flicker, since its noise is the baseline's
+* While FS is high the common-gate current is steered straight onto follow. Through the
+* fold only the half add source's 0.19 uA can lift follow, so after the boosted start-up
+* overshoots, the follower stayed on and mirror_in stayed high for over 10 us.
+xcg_run cg_drain fs_b cg_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on after FS
+xcg_fs follow fs cg_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on during FS
+xfold_cascode follow cas_gate cg_drain vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.19 uA, the current of the half add source that folds back through it
+* The cascode gate stands on two diodes fed from nbias through a small mirror. It does
+* not come from mirror_in, so the loop has no second state with mirror_in at vss and
+* the follower off. The add source's gates take about 3 us to come up, too slow to feed
+* it, and pbias is kept out of this block, since its route picked up the FS edge and
+* kicked the CSA's tail.
+xcas_sink cas_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, about 0.3 uA
+xcas_ref cas_ref cas_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so cas_gate is up soon after nbias
+xcas_source cas_gate cas_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as cas_ref
+xcas_diode cas_gate cas_gate cas_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the cascode, so cg_drain sits at cas_mid
+xcas_foot cas_mid cas_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ 0.44 to 0.55 V, below follow at 1.71 V hot and above the sinks' 0.3 V
+xfollow mirror_in follow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 0.53 uA standing, 15 uA at 100 MIPs; long, for its match to the copy
 xcopy out_diode follow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ as the follower
 * The output mirror runs at 90 nA a unit at rest and 2.5 uA at 100 MIPs. Its poly keeps
 * the ratio at the top, and the units stay small for speed at 1 MIP.
@@ -145,19 +166,22 @@ xout_r out_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 * STANDING CURRENTS
 * Every standing current is a poly-degenerated unit on nbias, 0.19 uA at 0.18 V, so the
 * common-gate current carries nbias noise divided by gm R (about 4) and the devices'
-* own noise as that of their poly. Five units bias the common gate and two feed the add
-* source, so nbias noise leaves the same current at X through the follower path (three
-* units over six) as through the cancelling source (two units over four), and cancels.
-xfvf_sink0 follow nbias fvf_foot0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ unit, gm/ID 22 at L 4, nfet tt
-xfvf_sink1 follow nbias fvf_foot1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-xfvf_sink2 follow nbias fvf_foot2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-xfvf_sink3 follow nbias fvf_foot3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-xfvf_sink4 follow nbias fvf_foot4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+* own noise as that of their poly. Six units sink from cg_drain, one comes back through
+* the cascode from a half add source, and two feed the add source, so nbias noise leaves
+* the same current at X through the follower path (three units over six) as through the
+* cancelling source (two units over four), and cancels.
+xfvf_sink0 cg_drain nbias fvf_foot0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ unit, gm/ID 22 at L 4, nfet tt
+xfvf_sink1 cg_drain nbias fvf_foot1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xfvf_sink2 cg_drain nbias fvf_foot2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xfvf_sink3 cg_drain nbias fvf_foot3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xfvf_sink4 cg_drain nbias fvf_foot4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 xfvf_r0 fvf_foot0 vss vss sky130_fd_pr__res_high_po w=0.35 l=977  $ 0.97 MOhm
 xfvf_r1 fvf_foot1 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
 xfvf_r2 fvf_foot2 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
 xfvf_r3 fvf_foot3 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
 xfvf_r4 fvf_foot4 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
+xfvf_sink5 cg_drain nbias fvf_foot5 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xfvf_r5 fvf_foot5 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
 xadd_sink0 add_gate nbias add_foot0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 xadd_sink1 add_gate nbias add_foot1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 xadd_r0 add_foot0 vss vss sky130_fd_pr__res_high_po w=0.35 l=977
@@ -166,6 +190,8 @@ xadd_diode add_gate add_gate add_diode_top vdd sky130_fd_pr__pfet_01v8 w=24 l=2 
 xadd_diode_r vdd add_diode_top vss sky130_fd_pr__res_high_po w=0.35 l=215  $ 0.22 MOhm, 80 mV, as much as mirror_in leaves at ss_cold
 xadd mirror_in add_gate add_top vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92  $ as add_diode
 xadd_r vdd add_top vss sky130_fd_pr__res_high_po w=0.35 l=215  $ as add_diode_r
+xfvf_source follow add_gate fvf_source_top vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96  $ half of add_diode, 0.19 uA, the cascode's current
+xfvf_source_r vdd fvf_source_top vss sky130_fd_pr__res_high_po w=0.35 l=430  $ twice add_diode_r
 xcancel x add_gate cancel_top vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48  $ 1/4 of add_diode, 93 nA, cancels the standing current of out
 xcancel_r vdd cancel_top vss sky130_fd_pr__res_high_po w=0.35 l=760  $ 4 times add_diode_r, less 12% for the drain voltage of the cancelling source
 
@@ -177,6 +203,9 @@ xoff_out_diode out_diode pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 xoff_add_gate add_gate pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_stage1 stage1 pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_fold fold pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
+xoff_cas_ref cas_ref pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_cas_gate cas_gate pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
+xoff_cg_drain cg_drain pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie
 xoff_follow follow pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 xoff_drive_top drive_top pe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tie
 

@@ -15,6 +15,7 @@ xc2_1 x shout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrp shout mirror_in vss sky130_fd_pr__res_high_po w=1.41 l=100
 xc1_ts_1 input c1_ts sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc2_ts_1 shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc2_ts_small shout c2_ts sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcl shout vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 .ends bs_shaper
 """
@@ -37,6 +38,8 @@ def test_rc_product_lands_on_the_factor():
     side = round(20 * 0.9 ** 0.5, 3)
     for name in ("xc1_1", "xc1_2", "xc2_1", "xc1_ts_1", "xc2_ts_1"):
         assert f"w={side:g} l={side:g}" in lines[name]
+    small = round(12 * 0.9 ** 0.5, 3)
+    assert f"w={small:g} l={small:g}" in lines["xc2_ts_small"]
     assert "w=60 l=60" in lines["xcl"]
 
 

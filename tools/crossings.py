@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
 """Runs each block's shortest bench at the crossings and writes doc/crossings.md."""
 import argparse
+import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import rc_case  # noqa: E402
+
 CONFIG = "crossings/crossings.toml"
-CROSSINGS = ["ff_hot_1v71", "passives_high_cold", "passives_high_hot", "passives_low_cold",
-             "passives_low_hot"]
+LIMITS = ROOT / "signoff" / "bugle_strip.limits.toml"
 # the shortest bench that exercises each block
 BENCHES = {"bs_bias": "startup", "bs_csa": "charge", "bs_shaper": "pulse",
            "bs_inject": "inject", "bs_buffer": "inject"}
@@ -24,13 +28,75 @@ def run(bench, corner, jobs):
     return bench, corner, result.returncode, lines, result.stderr.strip()
 
 
+def crossings(path=ROOT / CONFIG):
+    """The corners that the crossings file adds, in its order."""
+    corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    if not corners:
+        raise SystemExit(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def describe(corner):
+    passives = corner.get("res", "nominal")
+    return (f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C "
+            f"| {passives} |")
+
+
+def window(row, path=LIMITS):
+    """(min, max) of a row of the specification."""
+    for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+        if spec.get("name") == row:
+            return spec["min"], spec["max"]
+    raise SystemExit(f"{path}: no row {row}")
+
+
+def ran(bench, corner, code, lines):
+    """signoff sim exits 1 when a row misses its limit, so a run ran when it printed the
+    bench's own line and exited 0 or 1."""
+    return code in (0, 1) and any(line.startswith(f"{bench} {corner}: ") for line in lines)
+
+
+def missed_rows(lines):
+    """The rows that a run reports as missed or not measured, by name."""
+    names = []
+    for line in lines:
+        match = re.match(r"row (\w+), (missed|not measured)", line)
+        if match:
+            names.append(match.group(1))
+    return names
+
+
+def pulse_table(results, limits):
+    """One line a crossing: TS, gain and peaking over the three hits, and the peaking
+    judged against the specification's window. A run that printed no figures fails."""
+    low_limit, high_limit = limits
+    rows = ["| Crossing | TS | Gain (mV/fC) | Peaking (us) | Peaking within "
+            f"{low_limit:g} to {high_limit:g} us |", "|---|---|---|---|---|"]
+    misses = []
+    for bench, corner, code, lines, _ in results:
+        if bench != "pulse":
+            continue
+        if not ran(bench, corner, code, lines):
+            raise rc_case.CaseError(f"the pulse run at {corner} failed")
+        figures = rc_case.read_figures("\n".join(lines))[corner]
+        gain = sorted(figures["gain_mv_fc"])
+        peaking = sorted(figures["peaking_us"])
+        inside = peaking[0] >= low_limit and peaking[1] <= high_limit
+        if not inside:
+            misses.append(corner)
+        rows.append(f"| {corner} | {figures['ts_setting'][0]:g} | {gain[0]:.3f} to {gain[1]:.3f} "
+                    f"| {peaking[0]:.3f} to {peaking[1]:.3f} | {'yes' if inside else 'no'} |")
+    return rows, misses
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"))
     args = parser.parse_args(argv)
+    corners = crossings()
     benches = sorted(set(BENCHES.values()))
-    tasks = [(bench, corner) for bench in benches for corner in CROSSINGS]
+    tasks = [(bench, corner["name"]) for bench in benches for corner in corners]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda task: run(*task, args.jobs), tasks))
 
@@ -42,24 +108,33 @@ def main(argv=None):
             "`signoff sim` printed, on the netlists that `signoff/bugle_strip.toml` names",
             "(extracted where a block is drawn).", "",
             "| Crossing | Process | Supply | Temperature | Resistors and capacitors |",
-            "|---|---|---|---|---|",
-            "| ff_hot_1v71 | ff | 1.71 V | 70 C | low |",
-            "| passives_high_cold | tt | 1.8 V | -20 C | high |",
-            "| passives_high_hot | tt | 1.8 V | 70 C | high |",
-            "| passives_low_cold | tt | 1.8 V | -20 C | low |",
-            "| passives_low_hot | tt | 1.8 V | 70 C | low |", "",
-            "| Block | Bench |", "|---|---|"]
+            "|---|---|---|---|---|"]
+    text += [describe(corner) for corner in corners]
+    text += ["", "| Block | Bench |", "|---|---|"]
     text += [f"| {block} | {bench} |" for block, bench in BENCHES.items()]
+    try:
+        table, misses = pulse_table(results, window("peaking"))
+        broken = False
+    except rc_case.CaseError as error:
+        table, misses, broken = [f"The pulse table could not be made: {error}"], [], True
+    text += ["", "## Peaking time by crossing", "",
+             "From the pulse runs below, over the 1, 10 and 100 MIP hits.", ""] + table
     failed = 0
+    row_misses = []
     for bench, corner, code, lines, error in results:
         text += ["", f"## {bench} at {corner}", ""]
-        if code != 0:
+        if not ran(bench, corner, code, lines):
             failed += 1
             text.append(f"The run failed (exit {code}): {error.splitlines()[-1] if error else 'no message'}")
+        elif missed_rows(lines):
+            row_misses += [f"{row} at {corner}" for row in missed_rows(lines)]
+            text.append(f"A row missed here: {', '.join(missed_rows(lines))}.")
         text += ["```"] + lines + ["```"]
     Path(args.out).write_text("\n".join(text) + "\n")
-    print(f"wrote {args.out}; {failed} of {len(results)} runs failed to run")
-    return 1 if failed else 0
+    print(f"wrote {args.out}; {failed} of {len(results)} runs failed to run; "
+          f"peaking outside the window at: {', '.join(misses) or 'none'}; "
+          f"rows missed: {', '.join(row_misses) or 'none'}")
+    return 1 if failed or broken else 0
 
 
 if __name__ == "__main__":

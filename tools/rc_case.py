@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SHAPER = "spice/bs_shaper.spice"
 RESISTORS = ("xr1", "xr1_end", "xrp")
 CAPACITORS = ("xc1", "xc2", "xc1_ts", "xc2_ts")
-FACTORS = (0.87, 0.96)
+FACTORS = (0.87, 1.015)
 TEMPERATURES = "-20,70"
 FIGURES = ("ts_reading_us", "ts_setting", "gain_mv_fc", "peaking_us")
 
@@ -42,11 +42,12 @@ def scaled_schematic(text, rc):
     lines = []
     for line in text.splitlines():
         name = line.split()[0] if line.split() else ""
-        base = re.sub(r"_\d+$", "", name)
+        base = next((group for group in sorted(CAPACITORS, key=len, reverse=True)
+                     if name.startswith(group + "_")), None)
         if name in RESISTORS:
             line = _scale(line, "l", each)
             found.add(name)
-        elif base in CAPACITORS and "cap_mim" in line:
+        elif base and "cap_mim" in line:
             side = math.sqrt(each)
             line = _scale(_scale(line, "w", side), "l", side)
             found.add(base)

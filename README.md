@@ -40,32 +40,37 @@ in `signoff/pending` with their figures.
 
 | Row | Limit | tt, extracted | Corners, extracted | Corners, schematic | Bench | Status |
 |---|---|---|---|---|---|---|
-| Peak gain at SHOUT | 1.0 to 1.4 mV/fC | 1.156 to 1.206 | 1.023 to 1.383 | 1.045 to 1.393 | pulse, 8 samples a corner | met |
-| Peaking time | 1.6 to 2.5 us | 1.79 to 1.97 | 1.67 to 2.50 | 1.61 to 2.37 | pulse, 8 samples a corner | met |
-| INL, 1 to 100 MIPs | at most 1% FS | 0.10 | 0.08 to 0.11 | | linearity | met |
-| ENC at Cd = 10 pF | at most 500 e | 481 | 423 to 519 | 394 to 486 | noise | met on the schematic, not extracted |
-| Wake-up | at most 10 us | 4.7 | 4.7 to 12.35 | 5.4 to 7.5 | wakeup | met on the schematic, not extracted |
-| Wake-up with mismatch | at most 10 us | 4.3 to 8.7 | 4.3 to 13.4 | 3.4 to 8.6 | baseline, 8 samples at tt, ss_hot, ff_hot | met on the schematic, not extracted |
-| Bias start-up | at most 2 us | 0.98 | 0.76 to 1.24 | | startup | met |
-| Supply power | at most 0.8 mW | 0.786 | tt only | | power | met |
-| Test injection, 1 and 10 MIPs | within 10% | 2.2 to 3.0 | 0.6 to 5.1 | | inject | met |
-| Test injection with no strip, against the strip | within 10% | 0.74 | 0.61 to 1.54 | | stability | met |
-| Charge left on 20 pF | at most 4% | -1.2 | -3.0 to -1.1 | | charge | met |
-| Demagnifier imbalance, 3 sigma | within 17 nA | 9.2 | 6.6 to 11.0 | | imbalance, 30 samples at tt, ss_hot, ff_hot | met |
-| Whole channel, 10-MIP hit | 1.0 to 1.4 mV/fC | 1.18 | 1.06 to 1.34 | | chain | met |
+| Peak gain at SHOUT | 1.0 to 1.4 mV/fC | 1.160 to 1.215 | 1.031 to 1.371 | 1.053 to 1.373 | pulse, 8 samples a corner | met |
+| Peaking time | 1.6 to 2.5 us | 1.72 to 1.87 | 1.65 to 2.37 | 1.57 to 2.31 | pulse, 8 samples a corner | met on the extracted core, not on the schematic |
+| INL, 1 to 100 MIPs | at most 1% FS | 0.05 | 0.05 to 0.10 | | linearity | met |
+| ENC at Cd = 10 pF | at most 500 e | 490 | 428 to 530 | 397 to 495 | noise | met on the schematic, not extracted |
+| Wake-up | at most 10 us | 3.6 | 3.6 to 11.47 | 4.5 to 7.4 | wakeup | met on the schematic, not extracted |
+| Wake-up with mismatch | at most 10 us | 3.5 to 8.4 | 3.5 to 12.46 | 3.8 to 10.04 | baseline, 8 samples at tt, ss_hot, ff_hot | not met |
+| Bias start-up | at most 2 us | 1.15 | 0.86 to 1.95 | | startup | met |
+| Supply power | at most 0.8 mW | 0.788 | tt only | | power | met |
+| Test injection, 1 and 10 MIPs | within 10% | 2.2 to 2.9 | 0.5 to 5.2 | | inject | met |
+| Test injection with no strip, against the strip | within 10% | 0.69 | 0.54 to 1.50 | | stability | met |
+| Charge left on 20 pF | at most 4% | -1.0 | -2.1 to -1.0 | | charge | met |
+| Demagnifier imbalance, 3 sigma | within 17 nA | 8.5 | 8.1 to 10.5 | | imbalance, 30 samples at tt, ss_hot, ff_hot | met |
+| Whole channel, 10-MIP hit | 1.0 to 1.4 mV/fC | 1.18 | 1.05 to 1.33 | | chain | met |
 | CSA phase margin, Cd = 10 and 20 pF | at least 45 deg | 82 to 86 | 82 to 86 | | stability | met |
 | CSA phase margin, Cd = 1 pF and none | at least 45 deg | 58 to 66 | 55 to 70 | | stability | met |
-| Shaper phase margin | at least 45 deg | 66 | 63 to 66 | | stability | met |
-| Model against transistors, 1-MIP peak at SHOUT | within 3% | 0.50 | 0.22 to 0.57 | | model | met |
-| Gain that the model predicts (own row) | 1.0 to 1.4 mV/fC | 1.206 | 1.053 to 1.384 | | model | met |
-| ENC slope b of a + b Cd, 1 to 20 pF (stretch) | at most 15 e/pF | 12.6 | 9.8 to 13.8 | | model, `.noise` at 1, 5, 10, 20 pF | met |
-| Wake-up (stretch) | at most 5 us | 4.7 | 4.7 to 12.35 | 5.4 to 7.5 | wakeup | not met |
+| Shaper phase margin | at least 45 deg | 67 | 64 to 67 | | stability | met |
+| Model against transistors, 1-MIP peak at SHOUT | within 3% | 0.73 | 0.15 to 0.73 | | model | met |
+| Gain that the model predicts (own row) | 1.0 to 1.4 mV/fC | 1.208 | 1.059 to 1.359 | | model | met |
+| ENC slope b of a + b Cd, 1 to 20 pF (stretch) | at most 15 e/pF | 12.9 | 10.1 to 14.0 | | model, `.noise` at 1, 5, 10, 20 pF | met |
+| Wake-up (stretch) | at most 5 us | 3.6 | 3.6 to 11.47 | 4.5 to 7.4 | wakeup | not met |
 
 The ENC and wake-up rows miss only on the extracted core, at ss_hot and ss_cold. The
-gain and peaking time do not keep the 3% margin that we aim for inside their windows:
-on the extracted core the gain comes within 1.2% of the top (1.383 mV/fC at ff_hot) and
-2.3% of the bottom (1.023 at ss_cold), and the peaking time within 0.1% of 2.5 us at
-ss_hot and 4.6% of 1.6 us at ff_cold. SHOUT idles at 1.15 V (ss_hot) to 1.27 V (ff_cold)
+wake-up with mismatch misses on the extracted core at ss_hot, and on the schematic by
+0.04 us on one tt sample (10.04 us), which the extracted core meets (at most 8.42 us). The
+peaking time misses only on the schematic, 1.57 us at ff_cold: the shaper's RC is centred
+on the extracted core, whose wiring lengthens the peaking time by about 5%. Of the 3% margin that we aim for inside a
+window, only the top of the gain falls short on the extracted core: 1.371 mV/fC at
+ff_hot, 2.1% under 1.4. The gain keeps 3.1% above its bottom (1.031 at ss_hot), and the
+peaking time 3.1% above 1.6 us (ff_cold) and 5.2% below 2.5 us (ss_hot). The bias
+start-up keeps only 2.5% (1.95 us at ss_cold; see the design notes). SHOUT idles at
+1.14 V (ss_hot) to 1.27 V (ff_cold)
 (`shout_op_v` of the noise bench in the same extracted run).
 
 Each drawn block also has its own configuration of kind analog (`signoff/bs_csa.toml`,
@@ -76,13 +81,19 @@ driven from an ideal source (bench shaper_alone). The CSA's configuration also h
 layout fault, a patch to the layout script that drops one column of contacts in every
 resistor head, which the LVS check must catch.
 
-The crossings of the ranges that the corners do not reach (fast and hot at 1.71 V; tt
-transistors with resistors and capacitors high and low, at -20 C and 70 C) were run once
-with each block's shortest bench, into `doc/crossings.md` (`make crossings`). Every row
-held there except the peaking time at 70 C with the passives high, 2.513 us, which is
-listed in `signoff/pending`. A part whose shaper RC sits at 0.87 and at 0.96 of nominal
-was run once on a patched copy, into `doc/rc_case.md` (`make rc-case`, schematic): both
-pick TS = 1 at 27 C and peak within 1.93 to 2.32 us at -20 C and 70 C.
+The crossings of the ranges that the corners do not reach were run once with each
+block's shortest bench, into `doc/crossings.md` (`make crossings`): fast and hot at
+1.71 V; tt transistors with resistors and capacitors high and low at -20 C and 70 C, at
+1.71, 1.8 and 1.89 V; fast transistors with the passives high and slow ones with the
+passives low, at both ends of supply and temperature. Two rows missed there, as they do
+on the code before issue 15, and are listed in `signoff/pending`: the bias start-up with
+the passives low at 1.71 V (3.21 to 3.25 us), and the charge bench on 20 pF with the
+passives high at -20 C and 1.89 V, where SHOUT has not settled by the hit. The peaking
+time read 1.640 us (ss, passives low, -20 C, 1.89 V) to 2.446 us (ff, passives high,
+70 C, 1.71 V), without mismatch. A part whose shaper RC sits at 0.87 and at 1.015 of
+nominal, the second just below the TS threshold, was run once on a patched copy, into
+`doc/rc_case.md` (`make rc-case`, schematic): both pick TS = 1 at 27 C and peak within
+1.87 to 2.37 us at -20 C and 70 C.
 
 ## Model
 
@@ -96,8 +107,8 @@ it at each corner from runs of the same netlists: the MIM values of the netlist 
 corner, AC runs of the whole channel on 10 and 20 pF, R2's DC curve, and the noise of every
 device at 10 pF. It prints the model's 1-MIP peak, gain and peaking time beside the
 transistors', and the ENC fit a + b Cd of the transistors' `.noise` at 1, 5, 10 and 20 pF.
-The model holds the transistors' peak within 0.6% at every corner (extracted core); its
-ENC slope reads 1.7 to 2 e/pF above the transistors'. `make model-records` runs the records
+The model holds the transistors' peak within 0.8% at every corner (extracted core); its
+ENC slope reads 1.6 to 2 e/pF above the transistors'. `make model-records` runs the records
 that are too long for CI through the model into `doc/model_records.md`: ENC from 0 to
 20 pF, the linearity at 100 charges and the TS pick over the RC range.
 
@@ -120,13 +131,13 @@ whose first lines say that it is a deliberate test bug:
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | IN | analog in | strip; electrons flow in; idles at vref_csa, about 0.34 V |
-| SHOUT | analog out | shaper output; baseline 1.15 to 1.27 V over the corners, pulses down by about 1.2 mV/fC |
+| SHOUT | analog out | shaper output; baseline 1.14 to 1.27 V over the corners, pulses down by about 1.2 mV/fC |
 | BUF | analog out | follower of SHOUT for the tester, into 20 pF; about 0.44 V at rest |
 | ICAL | analog in | test current from the tester, sunk by an on-chip mirror of ratio 1/100; tie to VSS when unused |
 | PE | digital in | 1 powers the channel; 0 draws only leakage |
 | FS | digital in | 1 bypasses the bias filters and the high-value resistors; held high while PE is low and for 3 us after PE rises |
 | TE | digital in | while high, ICAL/100 is drawn from node N; a pulse of width T injects (ICAL/100) T of electrons |
-| TS | digital in | static peaking-time select: 0 for 1.75 us, 1 for 2.3 us nominal |
+| TS | digital in | static peaking-time select: 0 for 1.75 us, 1 for 2.25 us nominal (1 MIP, tt, extracted) |
 
 Test injection must start from a reset node N. Before each TE pulse the tester raises FS
 for 2 us and then waits 15 us, so that the channel has settled again. For 1 MIP and 10
@@ -167,7 +178,7 @@ the table. No GDS is committed.
 | Block | Size | Picture |
 |---|---|---|
 | bs_csa | 221 x 935 um | `doc/bs_csa_layout.png` |
-| bs_shaper | 297 x 1189 um | `doc/bs_shaper_layout.png` |
+| bs_shaper | 311 x 1268 um | `doc/bs_shaper_layout.png` |
 
 ![bs_csa](doc/bs_csa_layout.png)
 ![bs_shaper](doc/bs_shaper_layout.png)

@@ -15,6 +15,22 @@ the corner ss_cold and runs in CI. The lines under each run are what
 | passives_high_hot | tt | 1.8 V | 70 C | high |
 | passives_low_cold | tt | 1.8 V | -20 C | low |
 | passives_low_hot | tt | 1.8 V | 70 C | low |
+| ff_passives_high_cold_1v71 | ff | 1.71 V | -20 C | high |
+| ff_passives_high_cold_1v89 | ff | 1.89 V | -20 C | high |
+| ff_passives_high_hot_1v71 | ff | 1.71 V | 70 C | high |
+| ff_passives_high_hot_1v89 | ff | 1.89 V | 70 C | high |
+| ss_passives_low_cold_1v71 | ss | 1.71 V | -20 C | low |
+| ss_passives_low_cold_1v89 | ss | 1.89 V | -20 C | low |
+| ss_passives_low_hot_1v71 | ss | 1.71 V | 70 C | low |
+| ss_passives_low_hot_1v89 | ss | 1.89 V | 70 C | low |
+| passives_high_cold_1v71 | tt | 1.71 V | -20 C | high |
+| passives_high_cold_1v89 | tt | 1.89 V | -20 C | high |
+| passives_high_hot_1v71 | tt | 1.71 V | 70 C | high |
+| passives_high_hot_1v89 | tt | 1.89 V | 70 C | high |
+| passives_low_cold_1v71 | tt | 1.71 V | -20 C | low |
+| passives_low_cold_1v89 | tt | 1.89 V | -20 C | low |
+| passives_low_hot_1v71 | tt | 1.71 V | 70 C | low |
+| passives_low_hot_1v89 | tt | 1.89 V | 70 C | low |
 
 | Block | Bench |
 |---|---|
@@ -24,157 +40,686 @@ the corner ss_cold and runs in CI. The lines under each run are what
 | bs_inject | inject |
 | bs_buffer | inject |
 
+## Peaking time by crossing
+
+From the pulse runs below, over the 1, 10 and 100 MIP hits.
+
+| Crossing | TS | Gain (mV/fC) | Peaking (us) | Peaking within 1.6 to 2.5 us |
+|---|---|---|---|---|
+| ff_hot_1v71 | 1 | 1.331 to 1.358 | 1.788 to 1.902 | yes |
+| passives_high_cold | 0 | 1.034 to 1.056 | 2.151 to 2.286 | yes |
+| passives_high_hot | 0 | 1.033 to 1.060 | 2.257 to 2.389 | yes |
+| passives_low_cold | 1 | 1.325 to 1.345 | 1.666 to 1.778 | yes |
+| passives_low_hot | 1 | 1.326 to 1.351 | 1.754 to 1.860 | yes |
+| ff_passives_high_cold_1v71 | 0 | 1.036 to 1.067 | 2.207 to 2.347 | yes |
+| ff_passives_high_cold_1v89 | 0 | 1.032 to 1.056 | 2.179 to 2.335 | yes |
+| ff_passives_high_hot_1v71 | 0 | 1.036 to 1.067 | 2.311 to 2.446 | yes |
+| ff_passives_high_hot_1v89 | 0 | 1.033 to 1.063 | 2.288 to 2.433 | yes |
+| ss_passives_low_cold_1v71 | 1 | 1.338 to 1.358 | 1.655 to 1.793 | yes |
+| ss_passives_low_cold_1v89 | 1 | 1.323 to 1.339 | 1.640 to 1.744 | yes |
+| ss_passives_low_hot_1v71 | 1 | 1.337 to 1.352 | 1.742 to 1.868 | yes |
+| ss_passives_low_hot_1v89 | 1 | 1.324 to 1.348 | 1.728 to 1.827 | yes |
+| passives_high_cold_1v71 | 0 | 1.036 to 1.067 | 2.165 to 2.291 | yes |
+| passives_high_cold_1v89 | 0 | 1.032 to 1.053 | 2.139 to 2.281 | yes |
+| passives_high_hot_1v71 | 0 | 1.035 to 1.062 | 2.268 to 2.395 | yes |
+| passives_high_hot_1v89 | 0 | 1.032 to 1.058 | 2.248 to 2.384 | yes |
+| passives_low_cold_1v71 | 1 | 1.335 to 1.361 | 1.676 to 1.803 | yes |
+| passives_low_cold_1v89 | 1 | 1.323 to 1.340 | 1.658 to 1.775 | yes |
+| passives_low_hot_1v71 | 1 | 1.334 to 1.354 | 1.762 to 1.877 | yes |
+| passives_low_hot_1v89 | 1 | 1.324 to 1.349 | 1.747 to 1.857 | yes |
+
 ## charge at ff_hot_1v71
 
 ```
-charge ff_hot_1v71: buf_low_at=1.5597e-05, ts_reading_us=1.5969, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.325, gain_10p_mv_fc=1.3391, gain_20p_mv_fc=1.3472, loss_10p_pct=-1.0633, loss_20p_pct=-1.6749
-row charge_kept_20p, met on the schematic: -1.67492 % (at most 4) at ff_hot_1v71
+charge ff_hot_1v71: buf_low_at=1.5517e-05, ts_reading_us=1.5169, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3213, gain_10p_mv_fc=1.335, gain_20p_mv_fc=1.3423, loss_10p_pct=-1.0371, loss_20p_pct=-1.585
+row charge_kept_20p, met on the schematic: -1.58499 % (at most 4) at ff_hot_1v71
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_ff_hot_1v71/spec
 ```
 
 ## charge at passives_high_cold
 
 ```
-charge passives_high_cold: buf_low_at=1.6519e-05, ts_reading_us=2.5189, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0318, gain_10p_mv_fc=1.0412, gain_20p_mv_fc=1.0474, loss_10p_pct=-0.9069, loss_20p_pct=-1.5062
-row charge_kept_20p, met on the schematic: -1.50624 % (at most 4) at passives_high_cold
+charge passives_high_cold: buf_low_at=1.6399e-05, ts_reading_us=2.3989, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0318, gain_10p_mv_fc=1.0406, gain_20p_mv_fc=1.0457, loss_10p_pct=-0.85891, loss_20p_pct=-1.3547
+row charge_kept_20p, met on the schematic: -1.35467 % (at most 4) at passives_high_cold
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_high_cold/spec
 ```
 
 ## charge at passives_high_hot
 
 ```
-charge passives_high_hot: buf_low_at=1.6519e-05, ts_reading_us=2.5189, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0404, gain_10p_mv_fc=1.0471, gain_20p_mv_fc=1.0506, loss_10p_pct=-0.64441, loss_20p_pct=-0.98297
-row charge_kept_20p, met on the schematic: -0.982973 % (at most 4) at passives_high_hot
+charge passives_high_hot: buf_low_at=1.6399e-05, ts_reading_us=2.3989, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0364, gain_10p_mv_fc=1.0427, gain_20p_mv_fc=1.0451, loss_10p_pct=-0.60866, loss_20p_pct=-0.84745
+row charge_kept_20p, met on the schematic: -0.847448 % (at most 4) at passives_high_hot
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_high_hot/spec
 ```
 
 ## charge at passives_low_cold
 
 ```
-charge passives_low_cold: buf_low_at=1.5559e-05, ts_reading_us=1.5589, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3127, gain_10p_mv_fc=1.3305, gain_20p_mv_fc=1.3433, loss_10p_pct=-1.3573, loss_20p_pct=-2.3363
-row charge_kept_20p, met on the schematic: -2.33635 % (at most 4) at passives_low_cold
+charge passives_low_cold: buf_low_at=1.5499e-05, ts_reading_us=1.4989, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3158, gain_10p_mv_fc=1.3334, gain_20p_mv_fc=1.3456, loss_10p_pct=-1.3371, loss_20p_pct=-2.2675
+row charge_kept_20p, met on the schematic: -2.26752 % (at most 4) at passives_low_cold
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_low_cold/spec
 ```
 
 ## charge at passives_low_hot
 
 ```
-charge passives_low_hot: buf_low_at=1.5559e-05, ts_reading_us=1.5589, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3238, gain_10p_mv_fc=1.3374, gain_20p_mv_fc=1.3465, loss_10p_pct=-1.0262, loss_20p_pct=-1.7156
-row charge_kept_20p, met on the schematic: -1.71557 % (at most 4) at passives_low_hot
+charge passives_low_hot: buf_low_at=1.5499e-05, ts_reading_us=1.4989, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3186, gain_10p_mv_fc=1.3319, gain_20p_mv_fc=1.3403, loss_10p_pct=-1.0067, loss_20p_pct=-1.6442
+row charge_kept_20p, met on the schematic: -1.6442 % (at most 4) at passives_low_hot
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_low_hot/spec
+```
+
+## charge at ff_passives_high_cold_1v71
+
+```
+charge ff_passives_high_cold_1v71: buf_low_at=1.6437e-05, ts_reading_us=2.4369, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.039, gain_10p_mv_fc=1.0486, gain_20p_mv_fc=1.0563, loss_10p_pct=-0.92298, loss_20p_pct=-1.6626
+row charge_kept_20p, met on the schematic: -1.66263 % (at most 4) at ff_passives_high_cold_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_ff_passives_high_cold_1v71/spec
+```
+
+## charge at ff_passives_high_cold_1v89
+
+A row missed here: charge_kept_20p.
+```
+charge ff_passives_high_cold_1v89: buf_low_at=1.6439e-05, ts_reading_us=2.439, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0282, gain_10p_mv_fc=1.0386, gain_20p_mv_fc=0.035616, loss_10p_pct=-1.0074, loss_20p_pct=96.536
+row charge_kept_20p, missed on the schematic: 96.5362 % (at most 4) at ff_passives_high_cold_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_ff_passives_high_cold_1v89/spec
+```
+
+## charge at ff_passives_high_hot_1v71
+
+```
+charge ff_passives_high_hot_1v71: buf_low_at=1.6437e-05, ts_reading_us=2.4369, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0395, gain_10p_mv_fc=1.0461, gain_20p_mv_fc=1.0474, loss_10p_pct=-0.63181, loss_20p_pct=-0.75298
+row charge_kept_20p, met on the schematic: -0.75298 % (at most 4) at ff_passives_high_hot_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_ff_passives_high_hot_1v71/spec
+```
+
+## charge at ff_passives_high_hot_1v89
+
+```
+charge ff_passives_high_hot_1v89: buf_low_at=1.6439e-05, ts_reading_us=2.439, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0362, gain_10p_mv_fc=1.0436, gain_20p_mv_fc=1.0425, loss_10p_pct=-0.71003, loss_20p_pct=-0.60738
+row charge_kept_20p, met on the schematic: -0.607383 % (at most 4) at ff_passives_high_hot_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_ff_passives_high_hot_1v89/spec
+```
+
+## charge at ss_passives_low_cold_1v71
+
+```
+charge ss_passives_low_cold_1v71: buf_low_at=1.5476e-05, ts_reading_us=1.4765, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3221, gain_10p_mv_fc=1.3368, gain_20p_mv_fc=1.3475, loss_10p_pct=-1.1086, loss_20p_pct=-1.9139
+row charge_kept_20p, met on the schematic: -1.91385 % (at most 4) at ss_passives_low_cold_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_ss_passives_low_cold_1v71/spec
+```
+
+## charge at ss_passives_low_cold_1v89
+
+```
+charge ss_passives_low_cold_1v89: buf_low_at=1.5462e-05, ts_reading_us=1.4615, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3111, gain_10p_mv_fc=1.3269, gain_20p_mv_fc=1.3387, loss_10p_pct=-1.2039, loss_20p_pct=-2.1017
+row charge_kept_20p, met on the schematic: -2.10169 % (at most 4) at ss_passives_low_cold_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_ss_passives_low_cold_1v89/spec
+```
+
+## charge at ss_passives_low_hot_1v71
+
+```
+charge ss_passives_low_hot_1v71: buf_low_at=1.5476e-05, ts_reading_us=1.4765, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3227, gain_10p_mv_fc=1.3356, gain_20p_mv_fc=1.3444, loss_10p_pct=-0.97645, loss_20p_pct=-1.6367
+row charge_kept_20p, met on the schematic: -1.6367 % (at most 4) at ss_passives_low_hot_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_ss_passives_low_hot_1v71/spec
+```
+
+## charge at ss_passives_low_hot_1v89
+
+```
+charge ss_passives_low_hot_1v89: buf_low_at=1.5462e-05, ts_reading_us=1.4615, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3175, gain_10p_mv_fc=1.3307, gain_20p_mv_fc=1.3399, loss_10p_pct=-0.99903, loss_20p_pct=-1.702
+row charge_kept_20p, met on the schematic: -1.70196 % (at most 4) at ss_passives_low_hot_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_ss_passives_low_hot_1v89/spec
+```
+
+## charge at passives_high_cold_1v71
+
+```
+charge passives_high_cold_1v71: buf_low_at=1.6398e-05, ts_reading_us=2.3977, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0417, gain_10p_mv_fc=1.05, gain_20p_mv_fc=1.0543, loss_10p_pct=-0.79274, loss_20p_pct=-1.2095
+row charge_kept_20p, met on the schematic: -1.20949 % (at most 4) at passives_high_cold_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_high_cold_1v71/spec
+```
+
+## charge at passives_high_cold_1v89
+
+A row missed here: charge_kept_20p.
+```
+charge passives_high_cold_1v89: buf_low_at=1.6381e-05, ts_reading_us=2.381, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0283, gain_10p_mv_fc=1.0377, gain_20p_mv_fc=2.2205, loss_10p_pct=-0.91322, loss_20p_pct=-115.94
+row charge_kept_20p, not measured: loss_20p_pct is -115.94, at most 4 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_printed = ["loss_20p_pct"]
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_high_cold_1v89/spec
+```
+
+## charge at passives_high_hot_1v71
+
+```
+charge passives_high_hot_1v71: buf_low_at=1.6398e-05, ts_reading_us=2.3977, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0379, gain_10p_mv_fc=1.0441, gain_20p_mv_fc=1.0464, loss_10p_pct=-0.60302, loss_20p_pct=-0.82103
+row charge_kept_20p, met on the schematic: -0.82103 % (at most 4) at passives_high_hot_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_high_hot_1v71/spec
+```
+
+## charge at passives_high_hot_1v89
+
+```
+charge passives_high_hot_1v89: buf_low_at=1.6381e-05, ts_reading_us=2.381, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.0349, gain_10p_mv_fc=1.0414, gain_20p_mv_fc=1.0443, loss_10p_pct=-0.63172, loss_20p_pct=-0.90809
+row charge_kept_20p, met on the schematic: -0.908091 % (at most 4) at passives_high_hot_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_high_hot_1v89/spec
+```
+
+## charge at passives_low_cold_1v71
+
+```
+charge passives_low_cold_1v71: buf_low_at=1.5498e-05, ts_reading_us=1.4977, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.324, gain_10p_mv_fc=1.3407, gain_20p_mv_fc=1.352, loss_10p_pct=-1.2629, loss_20p_pct=-2.1157
+row charge_kept_20p, met on the schematic: -2.11571 % (at most 4) at passives_low_cold_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_low_cold_1v71/spec
+```
+
+## charge at passives_low_cold_1v89
+
+```
+charge passives_low_cold_1v89: buf_low_at=1.5481e-05, ts_reading_us=1.481, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3088, gain_10p_mv_fc=1.3272, gain_20p_mv_fc=1.3404, loss_10p_pct=-1.402, loss_20p_pct=-2.4141
+row charge_kept_20p, met on the schematic: -2.41412 % (at most 4) at passives_low_cold_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_low_cold_1v89/spec
+```
+
+## charge at passives_low_hot_1v71
+
+```
+charge passives_low_hot_1v71: buf_low_at=1.5498e-05, ts_reading_us=1.4977, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3212, gain_10p_mv_fc=1.3342, gain_20p_mv_fc=1.3423, loss_10p_pct=-0.98769, loss_20p_pct=-1.6012
+row charge_kept_20p, met on the schematic: -1.60122 % (at most 4) at passives_low_hot_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_low_hot_1v71/spec
+```
+
+## charge at passives_low_hot_1v89
+
+```
+charge passives_low_hot_1v89: buf_low_at=1.5481e-05, ts_reading_us=1.481, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-14, gain_0p_mv_fc=1.3171, gain_10p_mv_fc=1.3307, gain_20p_mv_fc=1.3394, loss_10p_pct=-1.0287, loss_20p_pct=-1.6951
+row charge_kept_20p, met on the schematic: -1.69508 % (at most 4) at passives_low_hot_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/charge_passives_low_hot_1v89/spec
 ```
 
 ## inject at ff_hot_1v71
 
 ```
-inject ff_hot_1v71: buf_low_at=1.5597e-05, ts_reading_us=1.5969, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.1652..2.8945, signed_error_10_pct=-2.1652, signed_error_1_pct=2.8945
-row test_injection, met on the schematic: 2.8945 % (at most 10) at ff_hot_1v71; 3 values from 2.1652 to 2.8945
+inject ff_hot_1v71: buf_low_at=1.5517e-05, ts_reading_us=1.5169, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.1582..3.0876, signed_error_10_pct=-2.1582, signed_error_1_pct=3.0876
+row test_injection, met on the schematic: 3.08761 % (at most 10) at ff_hot_1v71; 3 values from 2.1582 to 3.0876
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_ff_hot_1v71/spec
 ```
 
 ## inject at passives_high_cold
 
 ```
-inject passives_high_cold: buf_low_at=1.6519e-05, ts_reading_us=2.5189, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.1715..3.7162, signed_error_10_pct=-2.1715, signed_error_1_pct=3.7162
-row test_injection, met on the schematic: 3.71623 % (at most 10) at passives_high_cold; 3 values from 2.1715 to 3.7162
+inject passives_high_cold: buf_low_at=1.6399e-05, ts_reading_us=2.3989, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.1642..3.3296, signed_error_10_pct=-2.1726, signed_error_1_pct=3.3296
+row test_injection, met on the schematic: 3.32964 % (at most 10) at passives_high_cold; 3 values from 2.1642 to 3.3296
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_high_cold/spec
 ```
 
 ## inject at passives_high_hot
 
 ```
-inject passives_high_hot: buf_low_at=1.6519e-05, ts_reading_us=2.5189, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=1.7844..3.6638, signed_error_10_pct=-1.8325, signed_error_1_pct=3.6638
-row test_injection, met on the schematic: 3.66382 % (at most 10) at passives_high_hot; 3 values from 1.7844 to 3.6638
+inject passives_high_hot: buf_low_at=1.6399e-05, ts_reading_us=2.3989, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=1.8198..3.3976, signed_error_10_pct=-1.8257, signed_error_1_pct=3.3976
+row test_injection, met on the schematic: 3.39756 % (at most 10) at passives_high_hot; 3 values from 1.8198 to 3.3976
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_high_hot/spec
 ```
 
 ## inject at passives_low_cold
 
 ```
-inject passives_low_cold: buf_low_at=1.5559e-05, ts_reading_us=1.5589, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.5933..2.6527, signed_error_10_pct=-2.6461, signed_error_1_pct=2.5933
-row test_injection, met on the schematic: 2.65274 % (at most 10) at passives_low_cold; 3 values from 2.5933 to 2.6527
+inject passives_low_cold: buf_low_at=1.5479e-05, ts_reading_us=1.4789, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.3984..2.6603, signed_error_10_pct=-2.6603, signed_error_1_pct=2.3984
+row test_injection, met on the schematic: 2.6603 % (at most 10) at passives_low_cold; 3 values from 2.3984 to 2.6603
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_low_cold/spec
 ```
 
 ## inject at passives_low_hot
 
 ```
-inject passives_low_hot: buf_low_at=1.5559e-05, ts_reading_us=1.5589, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.3033..2.9617, signed_error_10_pct=-2.3047, signed_error_1_pct=2.9617
-row test_injection, met on the schematic: 2.96165 % (at most 10) at passives_low_hot; 3 values from 2.3033 to 2.9617
+inject passives_low_hot: buf_low_at=1.5479e-05, ts_reading_us=1.4789, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.287..2.8648, signed_error_10_pct=-2.2876, signed_error_1_pct=2.8648
+row test_injection, met on the schematic: 2.86479 % (at most 10) at passives_low_hot; 3 values from 2.287 to 2.8648
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_low_hot/spec
+```
+
+## inject at ff_passives_high_cold_1v71
+
+```
+inject ff_passives_high_cold_1v71: buf_low_at=1.6437e-05, ts_reading_us=2.4369, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.122..3.5711, signed_error_10_pct=-2.122, signed_error_1_pct=3.5711
+row test_injection, met on the schematic: 3.57115 % (at most 10) at ff_passives_high_cold_1v71; 3 values from 2.122 to 3.5711
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_ff_passives_high_cold_1v71/spec
+```
+
+## inject at ff_passives_high_cold_1v89
+
+```
+inject ff_passives_high_cold_1v89: buf_low_at=1.6419e-05, ts_reading_us=2.419, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=1.6892..3.9747, signed_error_10_pct=-1.7034, signed_error_1_pct=3.9747
+row test_injection, met on the schematic: 3.97466 % (at most 10) at ff_passives_high_cold_1v89; 3 values from 1.6892 to 3.9747
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_ff_passives_high_cold_1v89/spec
+```
+
+## inject at ff_passives_high_hot_1v71
+
+```
+inject ff_passives_high_hot_1v71: buf_low_at=1.6437e-05, ts_reading_us=2.4369, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=1.7335..3.453, signed_error_10_pct=-1.7399, signed_error_1_pct=3.453
+row test_injection, met on the schematic: 3.45301 % (at most 10) at ff_passives_high_hot_1v71; 3 values from 1.7335 to 3.453
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_ff_passives_high_hot_1v71/spec
+```
+
+## inject at ff_passives_high_hot_1v89
+
+```
+inject ff_passives_high_hot_1v89: buf_low_at=1.6419e-05, ts_reading_us=2.419, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=1.3184..6.3477, signed_error_10_pct=-1.3213, signed_error_1_pct=6.3477
+row test_injection, met on the schematic: 6.34766 % (at most 10) at ff_passives_high_hot_1v89; 3 values from 1.3184 to 6.3477
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_ff_passives_high_hot_1v89/spec
+```
+
+## inject at ss_passives_low_cold_1v71
+
+```
+inject ss_passives_low_cold_1v71: buf_low_at=1.5476e-05, ts_reading_us=1.4765, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=0.047054..3.0289, signed_error_10_pct=-3.0289, signed_error_1_pct=0.047054
+row test_injection, met on the schematic: 3.02888 % (at most 10) at ss_passives_low_cold_1v71; 3 values from 0.047054 to 3.0289
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_ss_passives_low_cold_1v71/spec
+```
+
+## inject at ss_passives_low_cold_1v89
+
+```
+inject ss_passives_low_cold_1v89: buf_low_at=1.5462e-05, ts_reading_us=1.4615, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.3235..2.6589, signed_error_10_pct=-2.6589, signed_error_1_pct=2.3235
+row test_injection, met on the schematic: 2.65886 % (at most 10) at ss_passives_low_cold_1v89; 3 values from 2.3235 to 2.6589
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_ss_passives_low_cold_1v89/spec
+```
+
+## inject at ss_passives_low_hot_1v71
+
+```
+inject ss_passives_low_hot_1v71: buf_low_at=1.5476e-05, ts_reading_us=1.4765, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=1.2797..2.7605, signed_error_10_pct=-2.7372, signed_error_1_pct=1.2797
+row test_injection, met on the schematic: 2.76049 % (at most 10) at ss_passives_low_hot_1v71; 3 values from 1.2797 to 2.7605
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_ss_passives_low_hot_1v71/spec
+```
+
+## inject at ss_passives_low_hot_1v89
+
+```
+inject ss_passives_low_hot_1v89: buf_low_at=1.5462e-05, ts_reading_us=1.4615, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.4503..2.7502, signed_error_10_pct=-2.4503, signed_error_1_pct=2.7502
+row test_injection, met on the schematic: 2.75021 % (at most 10) at ss_passives_low_hot_1v89; 3 values from 2.4503 to 2.7502
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_ss_passives_low_hot_1v89/spec
+```
+
+## inject at passives_high_cold_1v71
+
+```
+inject passives_high_cold_1v71: buf_low_at=1.6398e-05, ts_reading_us=2.3977, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.3061..2.3786, signed_error_10_pct=-2.3208, signed_error_1_pct=2.3786
+row test_injection, met on the schematic: 2.37855 % (at most 10) at passives_high_cold_1v71; 3 values from 2.3061 to 2.3786
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_high_cold_1v71/spec
+```
+
+## inject at passives_high_cold_1v89
+
+```
+inject passives_high_cold_1v89: buf_low_at=1.6381e-05, ts_reading_us=2.381, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.0506..3.7096, signed_error_10_pct=-2.0529, signed_error_1_pct=3.7096
+row test_injection, met on the schematic: 3.70956 % (at most 10) at passives_high_cold_1v89; 3 values from 2.0506 to 3.7096
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_high_cold_1v89/spec
+```
+
+## inject at passives_high_hot_1v71
+
+```
+inject passives_high_hot_1v71: buf_low_at=1.6398e-05, ts_reading_us=2.3977, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.0714..2.813, signed_error_10_pct=-2.0924, signed_error_1_pct=2.813
+row test_injection, met on the schematic: 2.81296 % (at most 10) at passives_high_hot_1v71; 3 values from 2.0714 to 2.813
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_high_hot_1v71/spec
+```
+
+## inject at passives_high_hot_1v89
+
+```
+inject passives_high_hot_1v89: buf_low_at=1.6381e-05, ts_reading_us=2.381, ts_setting=0, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=1.5573..4.4917, signed_error_10_pct=-1.5619, signed_error_1_pct=4.4917
+row test_injection, met on the schematic: 4.49168 % (at most 10) at passives_high_hot_1v89; 3 values from 1.5573 to 4.4917
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_high_hot_1v89/spec
+```
+
+## inject at passives_low_cold_1v71
+
+```
+inject passives_low_cold_1v71: buf_low_at=1.5498e-05, ts_reading_us=1.4977, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=1.4297..2.767, signed_error_10_pct=-2.767, signed_error_1_pct=1.4297
+row test_injection, met on the schematic: 2.76702 % (at most 10) at passives_low_cold_1v71; 3 values from 1.4297 to 2.767
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_low_cold_1v71/spec
+```
+
+## inject at passives_low_cold_1v89
+
+```
+inject passives_low_cold_1v89: buf_low_at=1.5481e-05, ts_reading_us=1.481, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.4949..3.0969, signed_error_10_pct=-2.497, signed_error_1_pct=3.0969
+row test_injection, met on the schematic: 3.09692 % (at most 10) at passives_low_cold_1v89; 3 values from 2.4949 to 3.0969
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_low_cold_1v89/spec
+```
+
+## inject at passives_low_hot_1v71
+
+```
+inject passives_low_hot_1v71: buf_low_at=1.5498e-05, ts_reading_us=1.4977, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.2146..2.5531, signed_error_10_pct=-2.5531, signed_error_1_pct=2.2146
+row test_injection, met on the schematic: 2.55309 % (at most 10) at passives_low_hot_1v71; 3 values from 2.2146 to 2.5531
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_low_hot_1v71/spec
+```
+
+## inject at passives_low_hot_1v89
+
+```
+inject passives_low_hot_1v89: buf_low_at=1.5481e-05, ts_reading_us=1.481, ts_setting=1, bench_1_time=4e-05, bench_10_time=5.6e-05, test_first_time=8.9e-05, test_last_time=0.000665, test_1_time=0.000689, error_pct=2.0311..3.6833, signed_error_10_pct=-2.0319, signed_error_1_pct=3.6833
+row test_injection, met on the schematic: 3.68327 % (at most 10) at passives_low_hot_1v89; 3 values from 2.0311 to 3.6833
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/inject_passives_low_hot_1v89/spec
 ```
 
 ## pulse at ff_hot_1v71
 
 ```
-pulse ff_hot_1v71: buf_low_at=1.5597e-05, ts_reading_us=1.5969, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3263..1.3621, peaking_us=1.847..1.949
+pulse ff_hot_1v71: buf_low_at=1.5517e-05, ts_reading_us=1.5169, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.331..1.3577, peaking_us=1.7876..1.9021
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_ff_hot_1v71/spec
 ```
 
 ## pulse at passives_high_cold
 
 ```
-pulse passives_high_cold: buf_low_at=1.6519e-05, ts_reading_us=2.5189, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0314..1.0561, peaking_us=2.2732..2.4054
+pulse passives_high_cold: buf_low_at=1.6399e-05, ts_reading_us=2.3989, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.034..1.0556, peaking_us=2.1506..2.2863
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_high_cold/spec
 ```
 
 ## pulse at passives_high_hot
 
 ```
-pulse passives_high_hot: buf_low_at=1.6519e-05, ts_reading_us=2.5189, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0338..1.0653, peaking_us=2.3991..2.513
+pulse passives_high_hot: buf_low_at=1.6399e-05, ts_reading_us=2.3989, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.033..1.0598, peaking_us=2.2573..2.3895
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_high_hot/spec
 ```
 
 ## pulse at passives_low_cold
 
 ```
-pulse passives_low_cold: buf_low_at=1.5559e-05, ts_reading_us=1.5589, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3204..1.3451, peaking_us=1.7181..1.8257
+pulse passives_low_cold: buf_low_at=1.5499e-05, ts_reading_us=1.4989, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3252..1.3446, peaking_us=1.6658..1.7779
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_low_cold/spec
 ```
 
 ## pulse at passives_low_hot
 
 ```
-pulse passives_low_hot: buf_low_at=1.5559e-05, ts_reading_us=1.5589, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3243..1.3583, peaking_us=1.8154..1.9092
+pulse passives_low_hot: buf_low_at=1.5499e-05, ts_reading_us=1.4989, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3262..1.351, peaking_us=1.7541..1.8601
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_low_hot/spec
+```
+
+## pulse at ff_passives_high_cold_1v71
+
+```
+pulse ff_passives_high_cold_1v71: buf_low_at=1.6437e-05, ts_reading_us=2.4369, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0365..1.0667, peaking_us=2.2066..2.3471
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_ff_passives_high_cold_1v71/spec
+```
+
+## pulse at ff_passives_high_cold_1v89
+
+```
+pulse ff_passives_high_cold_1v89: buf_low_at=1.6439e-05, ts_reading_us=2.439, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0322..1.056, peaking_us=2.1786..2.3349
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_ff_passives_high_cold_1v89/spec
+```
+
+## pulse at ff_passives_high_hot_1v71
+
+```
+pulse ff_passives_high_hot_1v71: buf_low_at=1.6437e-05, ts_reading_us=2.4369, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0359..1.0671, peaking_us=2.3106..2.4459
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_ff_passives_high_hot_1v71/spec
+```
+
+## pulse at ff_passives_high_hot_1v89
+
+```
+pulse ff_passives_high_hot_1v89: buf_low_at=1.6439e-05, ts_reading_us=2.439, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0329..1.0634, peaking_us=2.2883..2.4333
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_ff_passives_high_hot_1v89/spec
+```
+
+## pulse at ss_passives_low_cold_1v71
+
+```
+pulse ss_passives_low_cold_1v71: buf_low_at=1.5476e-05, ts_reading_us=1.4765, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3384..1.3581, peaking_us=1.655..1.7926
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_ss_passives_low_cold_1v71/spec
+```
+
+## pulse at ss_passives_low_cold_1v89
+
+```
+pulse ss_passives_low_cold_1v89: buf_low_at=1.5462e-05, ts_reading_us=1.4615, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3228..1.3389, peaking_us=1.6404..1.7437
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_ss_passives_low_cold_1v89/spec
+```
+
+## pulse at ss_passives_low_hot_1v71
+
+```
+pulse ss_passives_low_hot_1v71: buf_low_at=1.5476e-05, ts_reading_us=1.4765, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3365..1.3523, peaking_us=1.7425..1.8683
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_ss_passives_low_hot_1v71/spec
+```
+
+## pulse at ss_passives_low_hot_1v89
+
+```
+pulse ss_passives_low_hot_1v89: buf_low_at=1.5462e-05, ts_reading_us=1.4615, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3239..1.3477, peaking_us=1.7283..1.8275
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_ss_passives_low_hot_1v89/spec
+```
+
+## pulse at passives_high_cold_1v71
+
+```
+pulse passives_high_cold_1v71: buf_low_at=1.6398e-05, ts_reading_us=2.3977, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0362..1.0671, peaking_us=2.1651..2.291
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_high_cold_1v71/spec
+```
+
+## pulse at passives_high_cold_1v89
+
+```
+pulse passives_high_cold_1v89: buf_low_at=1.6381e-05, ts_reading_us=2.381, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0319..1.0527, peaking_us=2.1393..2.2815
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_high_cold_1v89/spec
+```
+
+## pulse at passives_high_hot_1v71
+
+```
+pulse passives_high_hot_1v71: buf_low_at=1.6398e-05, ts_reading_us=2.3977, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0351..1.0621, peaking_us=2.2682..2.3946
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_high_hot_1v71/spec
+```
+
+## pulse at passives_high_hot_1v89
+
+```
+pulse passives_high_hot_1v89: buf_low_at=1.6381e-05, ts_reading_us=2.381, ts_setting=0, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.0316..1.0585, peaking_us=2.2483..2.3838
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_high_hot_1v89/spec
+```
+
+## pulse at passives_low_cold_1v71
+
+```
+pulse passives_low_cold_1v71: buf_low_at=1.5498e-05, ts_reading_us=1.4977, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3349..1.3613, peaking_us=1.6758..1.8027
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_low_cold_1v71/spec
+```
+
+## pulse at passives_low_cold_1v89
+
+```
+pulse passives_low_cold_1v89: buf_low_at=1.5481e-05, ts_reading_us=1.481, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3234..1.3401, peaking_us=1.6581..1.7753
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_low_cold_1v89/spec
+```
+
+## pulse at passives_low_hot_1v71
+
+```
+pulse passives_low_hot_1v71: buf_low_at=1.5498e-05, ts_reading_us=1.4977, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3343..1.3537, peaking_us=1.762..1.877
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_low_hot_1v71/spec
+```
+
+## pulse at passives_low_hot_1v89
+
+```
+pulse passives_low_hot_1v89: buf_low_at=1.5481e-05, ts_reading_us=1.481, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.3239..1.349, peaking_us=1.7471..1.8569
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/pulse_passives_low_hot_1v89/spec
 ```
 
 ## startup at ff_hot_1v71
 
 ```
-startup ff_hot_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=0.92598, unit_p_ua=5.7802, unit_p_late_error_pct=0.052215, unit_n_ua=6.0982, unit_n_late_error_pct=0.134
-row bias_startup, met on the schematic: 0.925984 us (at most 2) at ff_hot_1v71
+startup ff_hot_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=0.92667, unit_p_ua=5.7802, unit_p_late_error_pct=0.052114, unit_n_ua=6.0946, unit_n_late_error_pct=0.1195
+row bias_startup, met on the schematic: 0.926666 us (at most 2) at ff_hot_1v71
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_ff_hot_1v71/spec
 ```
 
 ## startup at passives_high_cold
 
 ```
-startup passives_high_cold: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=0.99917, unit_p_ua=3.8597, unit_p_late_error_pct=0.090863, unit_n_ua=3.9334, unit_n_late_error_pct=0.0055241
-row bias_startup, met on the schematic: 0.99917 us (at most 2) at passives_high_cold
+startup passives_high_cold: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.3546, unit_p_ua=3.8597, unit_p_late_error_pct=0.091029, unit_n_ua=3.9264, unit_n_late_error_pct=0.06053
+row bias_startup, met on the schematic: 1.35463 us (at most 2) at passives_high_cold
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_high_cold/spec
 ```
 
 ## startup at passives_high_hot
 
 ```
-startup passives_high_hot: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.0544, unit_p_ua=4.6562, unit_p_late_error_pct=0.065624, unit_n_ua=4.6634, unit_n_late_error_pct=0.032271
-row bias_startup, met on the schematic: 1.05438 us (at most 2) at passives_high_hot
+startup passives_high_hot: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.1913, unit_p_ua=4.6563, unit_p_late_error_pct=0.065479, unit_n_ua=4.6643, unit_n_late_error_pct=0.03216
+row bias_startup, met on the schematic: 1.19128 us (at most 2) at passives_high_hot
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_high_hot/spec
 ```
 
 ## startup at passives_low_cold
 
 ```
-startup passives_low_cold: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.0303, unit_p_ua=5.4275, unit_p_late_error_pct=0.077746, unit_n_ua=5.5869, unit_n_late_error_pct=0.22225
-row bias_startup, met on the schematic: 1.03034 us (at most 2) at passives_low_cold
+startup passives_low_cold: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.4996, unit_p_ua=5.4274, unit_p_late_error_pct=0.077679, unit_n_ua=5.5874, unit_n_late_error_pct=0.22249
+row bias_startup, met on the schematic: 1.49964 us (at most 2) at passives_low_cold
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_low_cold/spec
 ```
 
 ## startup at passives_low_hot
 
 ```
-startup passives_low_hot: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=0.94042, unit_p_ua=6.5439, unit_p_late_error_pct=0.056026, unit_n_ua=6.6256, unit_n_late_error_pct=0.12841
-row bias_startup, met on the schematic: 0.940416 us (at most 2) at passives_low_hot
+startup passives_low_hot: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.0891, unit_p_ua=6.5439, unit_p_late_error_pct=0.056122, unit_n_ua=6.6227, unit_n_late_error_pct=0.11782
+row bias_startup, met on the schematic: 1.08908 us (at most 2) at passives_low_hot
 Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_low_hot/spec
+```
+
+## startup at ff_passives_high_cold_1v71
+
+```
+startup ff_passives_high_cold_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.3282, unit_p_ua=3.3133, unit_p_late_error_pct=0.097775, unit_n_ua=3.5666, unit_n_late_error_pct=0.013022
+row bias_startup, met on the schematic: 1.32816 us (at most 2) at ff_passives_high_cold_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_ff_passives_high_cold_1v71/spec
+```
+
+## startup at ff_passives_high_cold_1v89
+
+```
+startup ff_passives_high_cold_1v89: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.1882, unit_p_ua=3.4625, unit_p_late_error_pct=0.10512, unit_n_ua=3.6288, unit_n_late_error_pct=0.15217
+row bias_startup, met on the schematic: 1.18815 us (at most 2) at ff_passives_high_cold_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_ff_passives_high_cold_1v89/spec
+```
+
+## startup at ff_passives_high_hot_1v71
+
+```
+startup ff_passives_high_hot_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.1725, unit_p_ua=4.1037, unit_p_late_error_pct=0.059534, unit_n_ua=4.2961, unit_n_late_error_pct=0.038922
+row bias_startup, met on the schematic: 1.17251 us (at most 2) at ff_passives_high_hot_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_ff_passives_high_hot_1v71/spec
+```
+
+## startup at ff_passives_high_hot_1v89
+
+```
+startup ff_passives_high_hot_1v89: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.0848, unit_p_ua=4.246, unit_p_late_error_pct=0.062985, unit_n_ua=4.3539, unit_n_late_error_pct=0.14762
+row bias_startup, met on the schematic: 1.08477 us (at most 2) at ff_passives_high_hot_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_ff_passives_high_hot_1v89/spec
+```
+
+## startup at ss_passives_low_cold_1v71
+
+A row missed here: bias_startup.
+```
+startup ss_passives_low_cold_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=3.2121, unit_p_ua=5.9972, unit_p_late_error_pct=0.06683, unit_n_ua=6.0861, unit_n_late_error_pct=0.25526
+row bias_startup, missed on the schematic: 3.21212 us (at most 2) at ss_passives_low_cold_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_ss_passives_low_cold_1v71/spec
+```
+
+## startup at ss_passives_low_cold_1v89
+
+```
+startup ss_passives_low_cold_1v89: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.4283, unit_p_ua=6.2338, unit_p_late_error_pct=0.071101, unit_n_ua=6.1233, unit_n_late_error_pct=0.19248
+row bias_startup, met on the schematic: 1.42826 us (at most 2) at ss_passives_low_cold_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_ss_passives_low_cold_1v89/spec
+```
+
+## startup at ss_passives_low_hot_1v71
+
+A row missed here: bias_startup.
+```
+startup ss_passives_low_hot_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=3.2509, unit_p_ua=7.1363, unit_p_late_error_pct=0.051169, unit_n_ua=7.1328, unit_n_late_error_pct=0.13281
+row bias_startup, missed on the schematic: 3.25091 us (at most 2) at ss_passives_low_hot_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_ss_passives_low_hot_1v71/spec
+```
+
+## startup at ss_passives_low_hot_1v89
+
+```
+startup ss_passives_low_hot_1v89: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.1269, unit_p_ua=7.36, unit_p_late_error_pct=0.054088, unit_n_ua=7.1763, unit_n_late_error_pct=0.11362
+row bias_startup, met on the schematic: 1.12688 us (at most 2) at ss_passives_low_hot_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_ss_passives_low_hot_1v89/spec
+```
+
+## startup at passives_high_cold_1v71
+
+```
+startup passives_high_cold_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.4452, unit_p_ua=3.7773, unit_p_late_error_pct=0.087797, unit_n_ua=3.9061, unit_n_late_error_pct=0.073788
+row bias_startup, met on the schematic: 1.44524 us (at most 2) at passives_high_cold_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_high_cold_1v71/spec
+```
+
+## startup at passives_high_cold_1v89
+
+```
+startup passives_high_cold_1v89: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.2794, unit_p_ua=3.9397, unit_p_late_error_pct=0.094453, unit_n_ua=3.9618, unit_n_late_error_pct=0.10092
+row bias_startup, met on the schematic: 1.27945 us (at most 2) at passives_high_cold_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_high_cold_1v89/spec
+```
+
+## startup at passives_high_hot_1v71
+
+```
+startup passives_high_hot_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.2535, unit_p_ua=4.5786, unit_p_late_error_pct=0.063484, unit_n_ua=4.6361, unit_n_late_error_pct=0.0075203
+row bias_startup, met on the schematic: 1.25347 us (at most 2) at passives_high_hot_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_high_hot_1v71/spec
+```
+
+## startup at passives_high_hot_1v89
+
+```
+startup passives_high_hot_1v89: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.1552, unit_p_ua=4.7315, unit_p_late_error_pct=0.067449, unit_n_ua=4.6894, unit_n_late_error_pct=0.098918
+row bias_startup, met on the schematic: 1.15523 us (at most 2) at passives_high_hot_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_high_hot_1v89/spec
+```
+
+## startup at passives_low_cold_1v71
+
+A row missed here: bias_startup.
+```
+startup passives_low_cold_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=3.2254, unit_p_ua=5.3163, unit_p_late_error_pct=0.075023, unit_n_ua=5.5631, unit_n_late_error_pct=0.27873
+row bias_startup, missed on the schematic: 3.22536 us (at most 2) at passives_low_cold_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_low_cold_1v71/spec
+```
+
+## startup at passives_low_cold_1v89
+
+```
+startup passives_low_cold_1v89: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.0324, unit_p_ua=5.5345, unit_p_late_error_pct=0.080111, unit_n_ua=5.6223, unit_n_late_error_pct=0.16725
+row bias_startup, met on the schematic: 1.03241 us (at most 2) at passives_low_cold_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_low_cold_1v89/spec
+```
+
+## startup at passives_low_hot_1v71
+
+```
+startup passives_low_hot_1v71: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=1.3774, unit_p_ua=6.438, unit_p_late_error_pct=0.05442, unit_n_ua=6.593, unit_n_late_error_pct=0.14185
+row bias_startup, met on the schematic: 1.37735 us (at most 2) at passives_low_hot_1v71
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_low_hot_1v71/spec
+```
+
+## startup at passives_low_hot_1v89
+
+```
+startup passives_low_hot_1v89: pe_time=1e-06, fs_fall=4.0025e-06, settle_us=0.88099, unit_p_ua=6.6456, unit_p_late_error_pct=0.057753, unit_n_ua=6.6537, unit_n_late_error_pct=0.073422
+row bias_startup, met on the schematic: 0.880985 us (at most 2) at passives_low_hot_1v89
+Not a sign-off. Schematic of bs_bias, bs_inject, bs_buffer; runs in build/crossings/startup_passives_low_hot_1v89/spec
 ```

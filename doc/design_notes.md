@@ -81,8 +81,9 @@ sources around the block) unless a note names a bench of `signoff/bugle_strip.to
 - **Common-gate well.** In its own well, the common-gate device's well diode was forward
   biased while PE was low (231 uA). Its body goes to vdd and its gate to the PE complement.
 - **TS by capacitance.** Resistor segments would put signal switches in the dead band, so
-  TS switches a third more C1 and C2 at the summing node, which sits still. A third
-  rather than 31% makes up for the OTA's fixed delay.
+  TS switches more C1 and C2 in at the summing node, which sits still. The step was first
+  a third rather than 31%, for the OTA's fixed delay; it is now three eighths (see the
+  peaking time at the passives-high crossings).
 - **Output noise floor.** The output stage's floor of 21 to 27 nV/rtHz up to 100 MHz is
   held by an 8 pF load capacitor.
 - **SHOUT latched after FS.** The output mirror can only sink from the summing node, so
@@ -348,6 +349,82 @@ with a late gain error of 24 to 30%, and 14.6 us at ss_hot (wakeup bench, schema
   level put the shaper's own wake-up at 3.3 us at ss_hot (from 5.5) and 5.5 us at tt
   (from 3.7), where a dip of about 14 mV on the mirror input at FS release leaves a tail
   of -3 mV.
+
+## Peaking time at the passives-high crossings
+
+- **The fault.** With fast transistors, res_high_po and the MIM capacitors high, 70 C and
+  1.89 V, the pulse bench read 2.52 us at 1 MIP and 2.54 to 2.55 us at 100 MIPs (whole
+  channel, CSA and shaper extracted, TS = 0 from a reading of 2.539 us). tt with the
+  passives high at 70 C read 2.513 us, and ss_hot reached 2.497 us over its eight
+  samples at 100 MIPs. The crossings had crossed the passives only against tt
+  transistors at 1.8 V; `crossings/crossings.toml` now also crosses them against ff and
+  ss transistors and at 1.71 and 1.89 V.
+- **Causes.** A part with the passives high keeps TS = 0, so its peaking time rests on
+  the RC alone, and TS = 0 was centred too high for it. The common-gate device's drain sat
+  on follow, one VSG below vdd, so its VSD fell one for one as vdd rose: 0.331 V at 1.71 V
+  and 0.182 V (gm/gds 26) at 1.89 V, ff with the passives high at 70 C (schematic
+  operating point). R2 then grew with vdd when hot. A 100-MIP pulse also peaks up to
+  0.11 us after a 1-MIP pulse; the shaper alone, driven by an ideal step, does the same,
+  and with a plain poly R2 in place of the demagnifier it peaked at 2.311 and 2.313 us,
+  so the lag is the demagnifier's, at its small standing current.
+- **Fold.** The common-gate drain now reaches follow through a folded NMOS cascode, so its
+  VSD is mirror_in less the cascode's bias: 0.62 to 0.67 V at ff hot at both supplies,
+  with at least 0.23 V across the cascode at the hot corners (schematic operating point).
+  Six standing units sink from the fold and a half add source returns one through the
+  cascode, so the nbias noise still cancels at X.
+- **Failed attempts on the fold.** (1) The cascode gate taken from mirror_in, with a
+  start device: during FS the loop wound up, mirror_in stayed high for over 10 us, the TS
+  reading read 3.14 us at ff with the passives high at 1.89 V, and the extracted
+  operating point at ff_hot failed (csa_out at 1.685 V). The common-gate current is now
+  steered straight onto follow while FS is high. (2) A PMOS clamp from the fold to
+  follow: the operating point failed at ss_cold and the wake-up read 18 us. (3) Three
+  units in the fold instead of one: SHOUT stepped 21 mV at the FS release at ff_hot.
+  (4) The cascode bias from the add source's gate: that gate takes about 3 us to come
+  up, and the extracted wake-up read 14.4 us at tt. (5) The cascode bias from pbias: its
+  route coupled 8.35 fF to fs_b and kicked the CSA's tail by 1.1 mV at the FS release, so
+  the baseline at ff_cold was not settled by 18 us. The bias now stands on two diodes fed
+  from nbias through a small mirror, inside the shaper.
+- **Recentring.** R1 is 7% and Rp 6% shorter (62.3 and 32.9 kOhm, R2 six times Rp),
+  about 0.94 of the former RC, and TS switches in three eighths more C1 and C2 instead of a third, so
+  a fast cold part at TS = 1 stays above 1.6 us. The TS threshold of 1.85 us is kept.
+- **Lag at 100 MIPs, not mended.** A cascoded output mirror cut the spread between 1 and
+  100 MIPs from 0.10 to 0.065 us, but raised the 1-MIP gain by 1.3 to 2.2% at ff_cold,
+  too near the top of the gain window; smaller follower and output-mirror devices did
+  not shorten the lag. Neither was kept.
+- **Result.** On the extracted core (pulse bench, 1, 10 and 100 MIPs): the crossings read
+  1.640 us (ss, passives low, -20 C, 1.89 V) to 2.446 us (ff, passives high, 70 C,
+  1.71 V), with 2.288 to 2.433 us at ff, passives high, 70 C, 1.89 V and 2.257 to
+  2.390 us at tt, passives high, 70 C (`doc/crossings.md`, no mismatch). The five corners
+  with eight samples read 1.650 (ff_cold, TS = 1) to 2.370 us (ss_hot) and 1.031 to
+  1.371 mV/fC. A part just below the TS threshold (RC 1.015, tt, schematic) peaks at
+  2.128 to 2.367 us at -20 and 70 C (`doc/rc_case.md`). On the schematic the corners read
+  1.568 us at ff_cold, under 1.6 us: the RC is centred on the extracted core.
+- **Other rows.** The shorter shaping raises the ENC at ss_hot to 530 e from 519.5 (CSA
+  350 e from 345, shaper 374 from 363, by block in the noise bench), 2% on a listed miss.
+  The wake-up reads 3.58 to 11.47 us (from 4.7 to 12.35) and with mismatch 3.45 to
+  12.46 us (from 4.3 to 13.4); on the schematic two tt samples now read 9.94 and
+  10.04 us (from at most 8.6 us), not split by cause yet. The INL reads 0.05 to 0.10%, the test injection at most
+  5.20% and the charge left on 20 pF -2.1 to -1.0% (full sign-off run, extracted).
+- **Operating point after a long run.** In the supply-ripple deck the operating point with
+  PE low that follows the 20 us TS-pick run now needs gmin or source stepping at ss_cold
+  and ff_hot, which stops `make user-figures`; the same operating point alone converges
+  with no stepping. Both runs are waived in `doc/user_figures.md` with that reason, and
+  their operating points with PE high land on the settled baseline.
+- **Misses at the new crossings.** The bias start-up reads 3.21 to 3.25 us with the
+  passives low at 1.71 V (tt at -20 C, ss at -20 and 70 C), and the charge bench finds
+  SHOUT still 34 mV above its baseline at the hit on 20 pF with the passives high at
+  -20 C and 1.89 V (tt and ff). The code before this change reads the same at the tt
+  crossings (startup and charge benches, extracted). Both are listed in
+  `signoff/pending`, not mended here.
+- **Bias start-up eroded.** The start-up bench reads 1.95 us at ss_cold against 1.21
+  before (limit 2 us; 0.86 to 1.39 us at the other corners). The cascode's bias comes up
+  about 1 us after nbias at ss_cold; the six sinks then pull follow down while the
+  common-gate device is still off, and the swing of the fold node reaches nbias through
+  the sinks' gate-drain capacitance (startup deck at ss_cold with the fold nodes saved,
+  extracted). The bias sink at l = 2 instead of 8, four times the current, read 1.48 us at
+  ss_cold and 0.75 to 1.26 us elsewhere, with the wake-up at 4.13 to 11.47 us, on the
+  extracted netlist edited by hand. It has not been through the pulse, noise and crossing
+  runs, so it is not in this design.
 
 ## Layout
 

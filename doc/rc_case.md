@@ -9,23 +9,23 @@ netlists, since the scaled shaper no longer matches its extraction.
 
 | RC | run | TS reading (us) | TS | gain (mV/fC) | peaking (us) |
 |---|---|---|---|---|---|
-| 0.87 | tt temp=-20.0 | 1.719 | 1 | 1.1852 to 1.1885 | 1.927 to 2.043 |
-| 0.87 | tt temp=70.0 | 1.719 | 1 | 1.1887 to 1.2021 | 2.039 to 2.134 |
-| 0.96 | tt temp=-20.0 | 1.839 | 1 | 1.1828 to 1.1867 | 2.094 to 2.221 |
-| 0.96 | tt temp=70.0 | 1.839 | 1 | 1.1894 to 1.1967 | 2.216 to 2.320 |
+| 0.87 | tt temp=-20.0 | 1.639 | 1 | 1.1846 to 1.1873 | 1.869 to 1.989 |
+| 0.87 | tt temp=70.0 | 1.639 | 1 | 1.1875 to 1.1951 | 1.969 to 2.078 |
+| 1.015 | tt temp=-20.0 | 1.839 | 1 | 1.1786 to 1.1885 | 2.128 to 2.267 |
+| 1.015 | tt temp=70.0 | 1.839 | 1 | 1.1842 to 1.1895 | 2.244 to 2.367 |
 
 ## RC 0.87
 
 ```
-pulse tt temp=-20.0: buf_low_at=1.5719e-05, ts_reading_us=1.7189, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.1852..1.1885, peaking_us=1.9273..2.0429
-pulse tt temp=70.0: buf_low_at=1.5719e-05, ts_reading_us=1.7189, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.1887..1.2021, peaking_us=2.0389..2.1342
+pulse tt temp=-20.0: buf_low_at=1.5639e-05, ts_reading_us=1.6389, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.1846..1.1873, peaking_us=1.8687..1.9893
+pulse tt temp=70.0: buf_low_at=1.5639e-05, ts_reading_us=1.6389, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.1875..1.1951, peaking_us=1.9688..2.0775
 Not a sign-off. Schematic of bs_bias, bs_csa, bs_shaper, bs_inject, bs_buffer; runs in build/run/spec
 ```
 
-## RC 0.96
+## RC 1.015
 
 ```
-pulse tt temp=-20.0: buf_low_at=1.5839e-05, ts_reading_us=1.8389, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.1828..1.1867, peaking_us=2.0936..2.2207
-pulse tt temp=70.0: buf_low_at=1.5839e-05, ts_reading_us=1.8389, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.1894..1.1967, peaking_us=2.216..2.3198
+pulse tt temp=-20.0: buf_low_at=1.5839e-05, ts_reading_us=1.8389, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.1786..1.1885, peaking_us=2.1282..2.2667
+pulse tt temp=70.0: buf_low_at=1.5839e-05, ts_reading_us=1.8389, ts_setting=1, hit_time_1=4e-05, hit_charge_1=3.845e-15, hit_time_2=5.6e-05, hit_charge_2=3.845e-14, hit_time_3=7.2e-05, hit_charge_3=3.845e-13, gain_mv_fc=1.1842..1.1895, peaking_us=2.2435..2.3671
 Not a sign-off. Schematic of bs_bias, bs_csa, bs_shaper, bs_inject, bs_buffer; runs in build/run/spec
 ```

@@ -32,24 +32,24 @@ against the 20 ns of the benches, alike in the runs that are compared.
 
 | Corner | TS | 100-MIP peak (mV) | 1-MIP gain alone (mV/fC) | Baseline within 1 mV after | 1-MIP gain within 2% from the probe at |
 |---|---|---|---|---|---|
-| tt | 0 | 447.3 | 1.203 | 1.03 ms | 20 us, the first probe |
-| ss_cold | 0 | 396.8 | 1.057 | 1.43 ms | 20 us, the first probe |
-| ff_hot | 1 | 510.3 | 1.379 | 0.76 ms | 750 us |
+| tt | 0 | 448.4 | 1.203 | 1.01 ms | 20 us, the first probe |
+| ss_cold | 0 | 398.8 | 1.070 | 1.38 ms | 20 us, the first probe |
+| ff_hot | 1 | 509.6 | 1.357 | 0.75 ms | 750 us |
 
 Baseline offset before each probe and the probe's gain against the same probe
 with no prior hit:
 
 | Delay | tt offset (mV) | tt gain error (%) | ss_cold offset (mV) | ss_cold gain error (%) | ff_hot offset (mV) | ff_hot gain error (%) |
 |---|---|---|---|---|---|---|
-| 20 us | +2.376 | +1.69 | +1.694 | +1.26 | +3.957 | +3.25 |
-| 50 us | +2.066 | +1.46 | +1.505 | +1.09 | +3.601 | +2.83 |
-| 100 us | +1.964 | +1.39 | +1.450 | +1.02 | +3.489 | +2.76 |
-| 200 us | +1.882 | +1.44 | +1.408 | +1.05 | +3.398 | +2.93 |
-| 500 us | +1.799 | +1.59 | +1.363 | +1.20 | +3.195 | +2.95 |
-| 750 us | +1.713 | +1.52 | +1.331 | +1.21 | +1.083 | +1.19 |
-| 1 ms | +1.137 | +0.99 | +1.290 | +1.20 | +0.032 | +0.05 |
-| 1.5 ms | +0.013 | +0.02 | +0.844 | +0.86 | +0.000 | +0.00 |
-| 2 ms | +0.000 | +0.00 | +0.049 | +0.11 | +0.000 | +0.00 |
+| 20 us | +2.189 | +1.61 | +1.780 | +1.26 | +3.592 | +2.47 |
+| 50 us | +1.923 | +1.40 | +1.464 | +1.08 | +3.267 | +2.15 |
+| 100 us | +1.829 | +1.33 | +1.393 | +1.00 | +3.167 | +2.09 |
+| 200 us | +1.752 | +1.39 | +1.331 | +1.01 | +3.085 | +2.24 |
+| 500 us | +1.674 | +1.53 | +1.271 | +1.17 | +2.903 | +2.28 |
+| 750 us | +1.595 | +1.45 | +1.240 | +1.17 | +0.990 | +0.91 |
+| 1 ms | +1.057 | +0.96 | +1.202 | +1.15 | +0.030 | +0.04 |
+| 1.5 ms | +0.012 | +0.02 | +0.790 | +0.83 | +0.000 | +0.00 |
+| 2 ms | +0.000 | +0.00 | +0.047 | +0.10 | +0.000 | +0.00 |
 | 4 ms | +0.000 | +0.00 | +0.000 | +0.00 | +0.000 | +0.00 |
 
 ## Linear range at BUF
@@ -63,36 +63,36 @@ charges.
 
 | Corner | TS | BUF at rest (V) | Linear to 1% FS up to | Residue there (%) | Residue at the next charge (%) | Residue, 1 to 100 MIPs (%) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.442 | 75 MIPs (288.4 fC) | 0.86 | 1.11 at 80 MIPs | 2.61 |
-| ss_cold | 0 | 0.441 | 95 MIPs (365.3 fC) | 0.95 | 1.22 at 100 MIPs | 1.22 |
-| ff_hot | 1 | 0.443 | 60 MIPs (230.7 fC) | 0.87 | 1.13 at 65 MIPs | 4.34 |
+| tt | 0 | 0.441 | 75 MIPs (288.4 fC) | 0.85 | 1.10 at 80 MIPs | 2.62 |
+| ss_cold | 0 | 0.441 | 95 MIPs (365.3 fC) | 0.98 | 1.26 at 100 MIPs | 1.26 |
+| ff_hot | 1 | 0.441 | 60 MIPs (230.7 fC) | 0.85 | 1.11 at 65 MIPs | 4.33 |
 
 BUF peak against charge, with SHOUT for comparison:
 
 | Charge (MIPs) | Charge (fC) | tt BUF (mV) | tt SHOUT (mV) | ss_cold BUF (mV) | ss_cold SHOUT (mV) | ff_hot BUF (mV) | ff_hot SHOUT (mV) |
 |---|---|---|---|---|---|---|---|
-| 1 | 3.84 | 3.84 | 4.61 | 3.38 | 4.06 | 4.40 | 5.29 |
-| 2 | 7.69 | 7.65 | 9.19 | 6.75 | 8.10 | 8.75 | 10.52 |
-| 5 | 19.23 | 18.97 | 22.79 | 16.77 | 20.12 | 21.65 | 26.03 |
-| 10 | 38.45 | 37.70 | 45.29 | 33.40 | 40.07 | 42.94 | 51.67 |
-| 15 | 57.68 | 56.35 | 67.73 | 49.97 | 59.98 | 64.15 | 77.25 |
-| 20 | 76.90 | 74.94 | 90.14 | 66.49 | 79.86 | 85.29 | 102.82 |
-| 25 | 96.12 | 93.47 | 112.52 | 82.98 | 99.73 | 106.37 | 128.36 |
-| 30 | 115.35 | 111.94 | 134.88 | 99.41 | 119.57 | 127.35 | 153.88 |
-| 35 | 134.58 | 130.35 | 157.21 | 115.80 | 139.39 | 148.23 | 179.38 |
-| 40 | 153.80 | 148.68 | 179.52 | 132.13 | 159.20 | 168.95 | 204.85 |
-| 45 | 173.03 | 166.94 | 201.81 | 148.40 | 179.00 | 189.49 | 230.29 |
-| 50 | 192.25 | 185.11 | 224.08 | 164.56 | 198.79 | 209.76 | 255.70 |
-| 55 | 211.47 | 203.16 | 246.34 | 180.68 | 218.60 | 229.68 | 281.09 |
-| 60 | 230.70 | 221.06 | 268.58 | 196.83 | 238.38 | 249.15 | 306.47 |
-| 65 | 249.93 | 238.75 | 290.83 | 212.93 | 258.14 | 268.09 | 331.85 |
-| 70 | 269.15 | 256.16 | 313.07 | 228.95 | 277.90 | 286.42 | 357.21 |
-| 75 | 288.38 | 273.19 | 335.31 | 244.86 | 297.65 | 304.08 | 382.57 |
-| 80 | 307.60 | 289.76 | 357.56 | 260.62 | 317.41 | 321.02 | 407.93 |
-| 85 | 326.83 | 305.79 | 379.80 | 276.15 | 337.16 | 337.19 | 433.28 |
-| 90 | 346.05 | 321.23 | 402.05 | 291.37 | 356.92 | 352.53 | 458.64 |
-| 95 | 365.27 | 336.03 | 424.31 | 306.20 | 376.67 | 366.94 | 483.99 |
-| 100 | 384.50 | 350.13 | 446.57 | 320.56 | 396.43 | 380.32 | 509.34 |
+| 1 | 3.84 | 3.85 | 4.61 | 3.42 | 4.11 | 4.34 | 5.20 |
+| 2 | 7.69 | 7.66 | 9.18 | 6.83 | 8.19 | 8.64 | 10.36 |
+| 5 | 19.23 | 18.98 | 22.75 | 16.95 | 20.32 | 21.44 | 25.73 |
+| 10 | 38.45 | 37.69 | 45.20 | 33.69 | 40.41 | 42.64 | 51.22 |
+| 15 | 57.68 | 56.33 | 67.61 | 50.35 | 60.43 | 63.79 | 76.70 |
+| 20 | 76.90 | 74.92 | 90.00 | 66.96 | 80.42 | 84.89 | 102.19 |
+| 25 | 96.12 | 93.46 | 112.38 | 83.51 | 100.37 | 105.92 | 127.66 |
+| 30 | 115.35 | 111.96 | 134.77 | 100.01 | 120.30 | 126.87 | 153.13 |
+| 35 | 134.58 | 130.41 | 157.14 | 116.46 | 140.20 | 147.71 | 178.57 |
+| 40 | 153.80 | 148.79 | 179.50 | 132.84 | 160.08 | 168.40 | 203.99 |
+| 45 | 173.03 | 167.09 | 201.85 | 149.16 | 179.94 | 188.90 | 229.39 |
+| 50 | 192.25 | 185.31 | 224.19 | 165.36 | 199.80 | 209.15 | 254.78 |
+| 55 | 211.47 | 203.41 | 246.51 | 181.54 | 219.68 | 229.04 | 280.16 |
+| 60 | 230.70 | 221.36 | 268.84 | 197.74 | 239.53 | 248.49 | 305.53 |
+| 65 | 249.93 | 239.09 | 291.16 | 213.89 | 259.36 | 267.41 | 330.92 |
+| 70 | 269.15 | 256.53 | 313.47 | 229.95 | 279.19 | 285.71 | 356.30 |
+| 75 | 288.38 | 273.59 | 335.79 | 245.91 | 299.02 | 303.35 | 381.70 |
+| 80 | 307.60 | 290.18 | 358.12 | 261.70 | 318.85 | 320.28 | 407.09 |
+| 85 | 326.83 | 306.22 | 380.45 | 277.26 | 338.68 | 336.43 | 432.50 |
+| 90 | 346.05 | 321.67 | 402.79 | 292.51 | 358.52 | 351.74 | 457.91 |
+| 95 | 365.27 | 336.47 | 425.13 | 307.36 | 378.37 | 366.12 | 483.32 |
+| 100 | 384.50 | 350.58 | 447.49 | 321.72 | 398.23 | 379.47 | 508.74 |
 
 ## Supply ripple at SHOUT
 
@@ -103,9 +103,9 @@ SHOUT at 40 us of a transient from power-enable.
 
 | Corner | TS | SHOUT (V) | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 1.2053 | -15.2 | -14.1 | -13.3 | -6.0 | -11.9 |
-| ss_cold | 0 | 1.2431 | -15.0 | -14.2 | -14.6 | -5.4 | -13.3 |
-| ff_hot | 1 | 1.1759 | -14.7 | -13.7 | -13.1 | -7.4 | -10.0 |
+| tt | 0 | 1.2046 | -15.4 | -14.3 | -13.1 | -5.7 | -11.9 |
+| ss_cold | 0 | 1.2430 | -15.1 | -14.2 | -14.2 | -5.3 | -13.4 |
+| ff_hot | 1 | 1.1739 | -15.3 | -14.2 | -13.1 | -7.2 | -10.1 |
 
 ## Supply current with PE low
 
@@ -130,11 +130,19 @@ The cells and the kit header of each corner come from
 and the script stops unless they hold the extracted bs_csa and bs_shaper and the
 corner's supply and temperature. Each deck runs with `ngspice -b` in
 `build/user/CORNER/DECK/`, which keeps its log and waveforms. Wall time of each
-ngspice run, one thread, two runs at a time on this machine:
+ngspice run, one thread, two to six runs at a time, beside other runs of the project, on this machine:
 
 | Deck | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| `tools/decks/user_recovery.sp` | 482 s | 482 s | not run | not run | 501 s |
-| `tools/decks/user_buf.sp` | 419 s | 398 s | not run | not run | 410 s |
-| `tools/decks/user_psrr.sp` | 38 s | 37 s | not run | not run | 31 s |
-| `tools/decks/user_standby.sp` | 26 s | 29 s | 26 s | 32 s | 22 s |
+| `tools/decks/user_recovery.sp` | 1148 s | 1164 s | not run | not run | 1007 s |
+| `tools/decks/user_buf.sp` | 855 s | 868 s | not run | not run | 876 s |
+| `tools/decks/user_psrr.sp` | 136 s | waived, no time | not run | not run | waived, no time |
+| `tools/decks/user_standby.sp` | 138 s | 98 s | 112 s | 64 s | 51 s |
+
+## Waived
+
+These runs ended with trouble in their log, which stops the script; their
+figures above are read from them all the same, by `--reuse --waive`:
+
+- psrr at ss_cold: the log says "Warning: Dynamic gmin stepping failed". It is the transient's first operating point with PE low, which follows the 20 us TS-pick run at 27 C in the same deck; gmin or source stepping found it, and the operating point with PE high lands on the settled baseline (ss_cold 1.24303 V against 1.24313 V, ff_hot 1.17388 V against 1.17382 V). The same operating point alone in the same netlist converged with no stepping at ss_cold.
+- psrr at ff_hot: the log says "Warning: Dynamic gmin stepping failed". It is the transient's first operating point with PE low, which follows the 20 us TS-pick run at 27 C in the same deck; gmin or source stepping found it, and the operating point with PE high lands on the settled baseline (ss_cold 1.24303 V against 1.24313 V, ff_hot 1.17388 V against 1.17382 V). The same operating point alone in the same netlist converged with no stepping at ss_cold.

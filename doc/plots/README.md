@@ -16,16 +16,16 @@ Each plot is drawn from the waveforms of one or two runs of the whole channel, w
 
 | Plot | Figure | Value |
 |---|---|---|
-| `pulse_shapes.png` | TS = 0, gain at 1 to 100 MIPs | 1.163 to 1.200 mV/fC |
-| `pulse_shapes.png` | TS = 0, peaking time at 1 to 100 MIPs | 1.84 to 1.94 us |
-| `pulse_shapes.png` | TS = 1, gain at 1 to 100 MIPs | 1.165 to 1.183 mV/fC |
-| `pulse_shapes.png` | TS = 1, peaking time at 1 to 100 MIPs | 2.32 to 2.45 us |
-| `linearity.png` | INL, 1 to 100 MIPs | 0.102% FS |
-| `linearity.png` | slope of the fit | 1.1609 mV/fC |
-| `linearity.png` | full scale (100 MIPs) | 446.6 mV |
-| `wakeup.png` | wake-up from the PE step | 4.7 us |
-| `wakeup.png` | baseline within 1 mV | 4.7 us |
+| `pulse_shapes.png` | TS = 0, gain at 1 to 100 MIPs | 1.165 to 1.199 mV/fC |
+| `pulse_shapes.png` | TS = 0, peaking time at 1 to 100 MIPs | 1.74 to 1.85 us |
+| `pulse_shapes.png` | TS = 1, gain at 1 to 100 MIPs | 1.166 to 1.178 mV/fC |
+| `pulse_shapes.png` | TS = 1, peaking time at 1 to 100 MIPs | 2.25 to 2.39 us |
+| `linearity.png` | INL, 1 to 100 MIPs | 0.053% FS |
+| `linearity.png` | slope of the fit | 1.1633 mV/fC |
+| `linearity.png` | full scale (100 MIPs) | 447.5 mV |
+| `wakeup.png` | wake-up from the PE step | 3.6 us |
+| `wakeup.png` | baseline within 1 mV | 3.6 us |
 | `wakeup.png` | gain within 2% | 3.0 us (from the first hit on) |
 | `injection.png` | test over bench at BUF, 1 MIP | +2.72% |
-| `injection.png` | test over bench at BUF, 10 MIPs | -2.07% |
-| `injection.png` | test over bench at BUF, 1 to 20 MIPs | -2.31 to +2.72% |
+| `injection.png` | test over bench at BUF, 10 MIPs | -2.05% |
+| `injection.png` | test over bench at BUF, 1 to 20 MIPs | -2.32 to +2.72% |
