@@ -231,5 +231,6 @@ and, at three corners, for the baseline; thirty at three corners for the imbalan
 took 103 CPU minutes; the model bench adds five more, and the two circuit faults rerun
 their rows at every corner on a rebuilt copy. The whole CI job (`bash .ci/run` on a clean
 clone with an empty HOME: the tests, the layout and its extraction, the three
-configurations of `signoff/`, the planted faults and the pending list) took 1208 s of wall
-time on the eight cores.
+configurations of `signoff/`, the planted faults and the pending list) took 2491 s of wall
+time on the eight cores, for the commit of issue 15, with nothing else running; that is
+over the 30 minutes that CI aims at.
